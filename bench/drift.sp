@@ -1,0 +1,123 @@
+* drift: gain and offset over temperature, -4, 0 and +4 A at -40, 27 and 85 C in one run
+* Logic: the RTL of sar_ctrl in ngspice's d_cosim (build/logic/sar_ctrl_cosim.so); every analog
+* leaf as transistors. At each temperature one transient from zero: supplies up in 1 us, PD
+* released at 2 us, then three
+* conversions at -4, 0 and +4 A (the current steps just after each DRDY, in the tracking phase).
+* Each conversion is recorded as its code (DOUT) and as a reading below one LSB: the trial code of
+* bit 0 less the top-plate residue left after the last trial, referred to the input with alpha taken
+* from the same conversion's MSB trial (the top plates' common mode against the references' and the
+* input's). The record drift.rec goes to bench/measure/drift.tcl, which prints the figures.
+* Printed here: the state the figures rest on (DR-6): dVBE and VREF at 27 C, alpha, the time reached.
+
+* ---- Include ----
+.include spice/mocshuntsar.spice
+
+* ---- Options ----
+.option method=gear reltol=1e-4
+
+* ---- Parameters ----
+* 1 us clock: one conversion is 12 cycles
+.param tck=1u
+* the shunt's low end 0.1 V above VSS: the middle of its common-mode range
+.param vcm=0.1
+* supplies up in 1 us with PD = 1; PD released at 2 us: DRDYs at 23.5, 35.5 and 47.5 us
+* (2 synchroniser + 8 wake + 12 cycles)
+.param tpd=2u t1=23.5u t2=35.5u t3=47.5u
+
+* ---- Force ----
+.include bench/fixture.spice
+* -4 A for the first conversion, 0 A for the second, +4 A for the third
+ish SHN SHP pwl(0 -4 {t1+0.1u} -4 {t1+0.15u} 0 {t2+0.1u} 0 {t2+0.15u} 4)
+* PD = 1 from the start, through the supplies' ramp (the pin table's power-up rule)
+vpd PD 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
+
+* ---- DUT ----
+xdut VDDA VDDD 0 INP INN CLK PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY mocshuntsar_rtl
+
+* ---- Probe ----
+.save v(VDDD) v(INP) v(INN) v(DRDY) v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
+.save v(xdut.xana.VREFP) v(xdut.xana.VREFN) v(xdut.xana.VP) v(xdut.xana.VN)
+.save v(xdut.xana.TOPP) v(xdut.xana.TOPN)
+
+* ---- Control ----
+.control
+echo "# drift record: rec temp_C current_A code reading_LSB" > drift.rec
+* counters and constants are control variables: vectors go with the plots that `destroy all` removes
+set nrec = 0
+set tmin = 1e9
+foreach tc -40 27 85
+  option temp=$tc
+  tran 5n 47.8u uic
+  let vrefw = v(xdut.xana.VREFP) - v(xdut.xana.VREFN)
+  let dvbew = v(xdut.xana.VP) - v(xdut.xana.VN)
+  * logic levels from the settled VDDD; DRDY read at 75% (an undefined output sits at 50%)
+  let vfin = v(VDDD)[length(v(VDDD))-1]
+  let h = 0.5*vfin
+  let hd = 0.75*vfin
+  let k = 0
+  while k lt 3
+    let kk = k + 1
+    meas tran td when v(DRDY)=$&hd rise=$&kk
+    * a DRDY away from its planned time (23.5, 35.5, 47.5 us) would misplace the current steps:
+    * leave the row out (the record is then short, and drift.tcl refuses it)
+    let t_expect = 23.5e-6 + 12e-6*k
+    let cur = -4 + 4*k
+    if abs(td - t_expect) lt 0.2e-6
+      let tr = td + 200n
+      meas tran b9 find v(D9) at=tr
+      meas tran b8 find v(D8) at=tr
+      meas tran b7 find v(D7) at=tr
+      meas tran b6 find v(D6) at=tr
+      meas tran b5 find v(D5) at=tr
+      meas tran b4 find v(D4) at=tr
+      meas tran b3 find v(D3) at=tr
+      meas tran b2 find v(D2) at=tr
+      meas tran b1 find v(D1) at=tr
+      meas tran b0 find v(D0) at=tr
+      let code = 512*(b9 gt h) + 256*(b8 gt h) + 128*(b7 gt h) + 64*(b6 gt h) + 32*(b5 gt h) + 16*(b4 gt h) + 8*(b3 gt h) + 4*(b2 gt h) + 2*(b1 gt h) + (b0 gt h)
+      * alpha from the MSB trial, 20 ns before the first decision (falling edge of cycle 1)
+      let ta = td - 9.5u - 20n
+      meas tran atp find v(xdut.xana.TOPP) at=ta
+      meas tran atn find v(xdut.xana.TOPN) at=ta
+      meas tran arp find v(xdut.xana.VREFP) at=ta
+      meas tran arn find v(xdut.xana.VREFN) at=ta
+      meas tran aip find v(INP) at=ta
+      meas tran ain find v(INN) at=ta
+      let alpha = (atp + atn)/(arp + arn - aip - ain)
+      * the residue of the bit-0 trial, 20 ns before the edge that raises DRDY
+      let tz = td - 20n
+      meas tran ztp find v(xdut.xana.TOPP) at=tz
+      meas tran ztn find v(xdut.xana.TOPN) at=tz
+      meas tran zref find vrefw at=tz
+      let dt = code - (b0 gt h) + 1
+      let reading = dt - (ztp - ztn)*512/(alpha*zref)
+      echo "rec $tc $&cur $&code $&reading" >> drift.rec
+      let n1 = $nrec + 1
+      set nrec = "$&n1"
+      if $tc = 27
+        echo "alpha_$&kk = $&alpha"
+      end
+    end
+    let k = k + 1
+  end
+  if $tc = 27
+    meas tran dvbe avg dvbew from=12u to=46u
+    meas tran vref avg vrefw from=12u to=46u
+    let dvbe_mv = dvbe*1e3
+    let vref_mv = vref*1e3
+    echo "dvbe_27_mv = $&dvbe_mv"
+    echo "vref_27_mv = $&vref_mv"
+  end
+  * the shortest of the three runs: a run that stopped early shows here
+  let tend = time[length(time)-1]*1e6
+  if tend lt $tmin
+    set tmin = "$&tend"
+  end
+  destroy all
+  * a new d_cosim instance for the next temperature (it keeps its state across analyses otherwise)
+  reset
+end
+echo "end $nrec" >> drift.rec
+echo "t_end_us = $tmin"
+.endc
+.end

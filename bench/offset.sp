@@ -1,0 +1,104 @@
+* offset: the converter's offset at 0 A before trim, and its shift after the 27 C zero reading
+* Logic: none of sar_ctrl. The analog macro (every leaf as transistors) is driven by the bench's
+* own sequencer and input search, bench/offset_search.sv in d_cosim (build/logic/offset_search.so):
+* sample, MSB trial, MSB decision, 3 clocks a step, the differential input bisected between decisions
+* inside one transient per temperature (no operating-point restarts between steps; DR-4): 9
+* decisions at a common mode of 0 V, then 9 at 0.2 V (second review, case 3), to a bracket of 20 uV.
+* The MSB decision at code 512 is the converter's mid-scale decision: sampling, the DAC's P/N
+* asymmetry and switch injection, the preamplifier and the latch all act on it; the logic adds none.
+* The record offset.rec goes to bench/measure/offset.tcl, which prints the figures.
+* Printed here: dVBE and VREF at 27 C and the time reached (DR-6).
+
+* ---- Include ----
+.include spice/mocshuntsar.spice
+
+* ---- Options ----
+.option method=gear reltol=1e-4
+
+* ---- Parameters ----
+* 1 us clock, as the product's
+.param tck=1u
+* one search unit: 10 uV of differential input
+.param unit=10u
+* the two common modes of the shunt's range
+.param cm0=0 cm1=0.2
+
+* ---- Force ----
+* supplies up from zero in 1 us (the run starts with uic: see bench/fixture.spice)
+vdda VDDA 0 pwl(0 0 1u {vdd_hv})
+vddd VDDD 0 pwl(0 0 1u {vdd})
+vclk CLK 0 pulse(0 {vdd} {tck/2} 1n 1n {tck/2-1n} {tck})
+* the macro's PD is low; the trial code is the MSB's (BP = 1000000000, BN its complement)
+vhi HI 0 pwl(0 0 1u {vdd})
+ain [CLK CMP] [dclk dcmp] srch_in
+.model srch_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
+asrch [dclk dcmp] [ddone dcm dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dlatch dsmpb dsmpt] null srch
+.model srch d_cosim simulation="$ROOT/build/logic/offset_search.so"
+aout [ddone dcm dw9 dw8 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dlatch dsmpb dsmpt]
++ [DONE CM W9 W8 W7 W6 W5 W4 W3 W2 W1 W0 LATCH SMP_B SMP_T] srch_out
+.model srch_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
+* the input: common mode by CM, difference by the search word (two's complement, in units)
+bw WV 0 v = {unit}*( (v(W0)>0.5*{vdd}) + 2*(v(W1)>0.5*{vdd}) + 4*(v(W2)>0.5*{vdd}) + 8*(v(W3)>0.5*{vdd})
++ + 16*(v(W4)>0.5*{vdd}) + 32*(v(W5)>0.5*{vdd}) + 64*(v(W6)>0.5*{vdd}) + 128*(v(W7)>0.5*{vdd})
++ + 256*(v(W8)>0.5*{vdd}) - 512*(v(W9)>0.5*{vdd}) )
+bcm CMV 0 v = (v(CM)>0.5*{vdd}) ? {cm1} : {cm0}
+binp INP 0 v = v(CMV) + 0.5*v(WV)
+binn INN 0 v = v(CMV) - 0.5*v(WV)
+
+* ---- DUT ----
+xdut VDDA VDDD 0 INP INN 0 SMP_T SMP_B LATCH HI 0 0 0 0 0 0 0 0 0 0 HI HI HI HI HI HI HI HI HI CMP
++ mocshuntsar_analog
+
+* ---- Probe ----
+.save v(VDDD) v(INP) v(INN) v(CMP) v(DONE) v(xdut.VP) v(xdut.VN) v(xdut.VREFP) v(xdut.VREFN)
+
+* ---- Control ----
+.control
+echo "# offset record: step temp_C vcm_V vin_uV decision" > offset.rec
+* the row counter is a control variable: vectors go with the plots that `destroy all` removes
+set nrec = 0
+foreach tc -40 27 85
+  option temp=$tc
+  tran 5n 62.6u uic
+  let vdiff = v(INP) - v(INN)
+  let dvbew = v(xdut.VP) - v(xdut.VN)
+  let vrefw = v(xdut.VREFP) - v(xdut.VREFN)
+  let vfin = v(VDDD)[length(v(VDDD))-1]
+  let h = 0.5*vfin
+  let k = 0
+  while k lt 18
+    * step k: sampled at the rising edge of its cycle 1 (9.5 + 3k us), decided in cycle 2's low
+    * half, taken at 11.5 + 3k us (the searcher skips its first three sequences)
+    let ts = 9.5u + 3u*k - 10n
+    let tdec = 11.5u + 3u*k - 20n
+    meas tran vs find vdiff at=ts
+    meas tran dc find v(CMP) at=tdec
+    let vin_uv = vs*1e6
+    let dec = dc gt h
+    if k lt 9
+      echo "step $tc 0 $&vin_uv $&dec" >> offset.rec
+    else
+      echo "step $tc 0.2 $&vin_uv $&dec" >> offset.rec
+    end
+    let n1 = $nrec + 1
+    set nrec = "$&n1"
+    let k = k + 1
+  end
+  if $tc = 27
+    meas tran dvbe avg dvbew from=9u to=62u
+    meas tran vref avg vrefw from=9u to=62u
+    let dvbe_mv = dvbe*1e3
+    let vref_mv = vref*1e3
+    echo "dvbe_27_mv = $&dvbe_mv"
+    echo "vref_27_mv = $&vref_mv"
+    meas tran done find v(DONE) at=62.55u
+    let searched = done gt h
+    echo "search_done = $&searched"
+  end
+  destroy all
+  * a new d_cosim instance for the next temperature (it keeps its state across analyses otherwise)
+  reset
+end
+echo "end $nrec" >> offset.rec
+.endc
+.end

@@ -1,0 +1,58 @@
+// offset_search: the offset bench's own sequencer and input search (a bench part, not the product).
+// It drives the analog macro's control nets directly and moves the differential input between MSB
+// decisions, bisecting for the input where the decision changes (architecture section 7, DR-4):
+// 3 clocks a step:
+//   rising edge, cycle 0: the last decision taken (CMP = 1: the input read above mid-scale, so the
+//                         next input is lower), the next input applied, SMP_T = 1, LATCH = 0
+//   falling edge, cycle 0: SMP_B = 1 (bottom plates track the input)
+//   rising edge, cycle 1: SMP_T = 0 (the sampling instant)
+//   falling edge, cycle 1: SMP_B = 0 (the cdac connects the MSB trial, BP = 1000000000)
+//   falling edge, cycle 2: LATCH = 1 (the MSB decision), until the next rising edge
+// The first three sequences (t < 8.5 us: supplies and reference coming up) are not counted. Then 9 decisions at the first common mode (cm = 0)
+// and 9 at the second (cm = 1): the input starts at 0 and moves by 256, 128, ... 2 units after each
+// of the first eight (the deck sets the unit: 10 uV), so it covers +-5.1 mV and ends in a bracket of
+// 2 units (20 uV).
+// One input vector and one output vector for d_cosim; the first node listed is the highest bit:
+//   inputs  [clk cmp]
+//   outputs [done cm w9..w0 latch smp_b smp_t]      (w: the input in units, two's complement)
+`timescale 1ns / 1ps
+module offset_search (
+    input  logic [1:0]  din,
+    output logic [14:0] dq
+);
+    wire clk = din[1];
+    wire cmp = din[0];
+    logic [1:0] cyc;
+    logic [4:0] step;                 // decisions taken so far, 0..18
+    logic signed [9:0] w;
+    logic smp_t, smp_b, latch_en;
+    logic [1:0] skip;                 // sequences left to skip at the start
+    initial begin
+        cyc = 2'd0; step = 5'd0; w = 10'sd0; smp_t = 1'b1; smp_b = 1'b1; latch_en = 1'b0;
+        skip = 2'd3;
+    end
+
+    wire [3:0] s = (step >= 5'd9) ? 4'(step - 5'd9) : step[3:0];   // decision within this mode
+    wire signed [9:0] delta = 10'sd256 >>> s;
+    always_ff @(posedge clk) begin
+        cyc <= (cyc == 2'd2) ? 2'd0 : cyc + 2'd1;
+        if (cyc == 2'd2) begin
+            if (skip == 2'd0 && step < 5'd18) begin
+                // the decision of this step moves the input; after the 9th the common mode changes
+                if (s == 4'd8)  w <= 10'sd0;
+                else if (cmp)   w <= w - delta;
+                else            w <= w + delta;
+                step <= step + 5'd1;
+            end
+            if (skip != 2'd0) skip <= skip - 2'd1;
+        end
+        smp_t    <= (cyc == 2'd2);
+        latch_en <= (cyc == 2'd1);
+    end
+    always_ff @(negedge clk) smp_b <= (cyc == 2'd0);
+
+    wire latch = latch_en & ~clk;
+    wire cm    = (step >= 5'd9);
+    wire done  = (step == 5'd18);
+    assign dq = {done, cm, w, latch, smp_b, smp_t};
+endmodule

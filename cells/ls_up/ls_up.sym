@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 140 60 140 {}
+L 4 -60 -20 -60 140 {}
+L 4 60 -20 60 140 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VDDA dir=inout}
+L 4 -80 0 -60 0 {}
+T {VDDA} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VDDD dir=inout}
+L 4 -80 20 -60 20 {}
+T {VDDD} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=VSS dir=inout}
+L 4 -80 40 -60 40 {}
+T {VSS} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=IN dir=in}
+L 4 -80 60 -60 60 {}
+T {IN} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=OUT dir=out}
+L 4 -80 80 -60 80 {}
+T {OUT} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=OUTB dir=out}
+L 4 -80 100 -60 100 {}
+T {OUTB} -55 94 0 0 0.2 0.2 {}
+T {@symname} 0 145 0 0 0.25 0.25 {}
+T {@name} 0 -40 0 0 0.25 0.25 {}

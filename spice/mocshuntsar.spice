@@ -1,0 +1,79 @@
+* mocshuntsar: the top level, hand-written (architecture sections 2 and 3). .included by the benches.
+*
+* mocshuntsar_analog   every analog leaf as transistors, with the logic's nets as ports
+* mocshuntsar          the macro with the logic as the kit's cells (build/logic/sar_ctrl.spice, from
+*                      Yosys; the deck also includes the kit's cell netlist): benches typ and pd
+* mocshuntsar_rtl      the same macro with the same RTL run in ngspice's d_cosim (Verilator library
+*                      build/logic/sar_ctrl_cosim.so): the other benches, for speed
+*
+* Pins of the macro: VDDA (3.0-3.6 V) VDDD (1.08-1.32 V) VSS INP INN (Kelvin sense of the shunt)
+* CLK (1 MHz, VDDD level) PD (1 = every bias off, logic in reset, DOUT held; hold it at 1 until both
+* supplies are in range, and again whenever either drops out) DOUT[9:0] DRDY.
+
+.subckt mocshuntsar_analog VDDA VDDD VSS INP INN PD SMP_T SMP_B LATCH
++ BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
++ BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 CMP
+* 0 V sources in each supply branch: ammeters for the power and power-down benches (DR-8)
+vals  VDDA VDDA_LS   0
+vabs  VDDA VDDA_BIAS 0
+vabp  VDDA VDDA_BUFP 0
+vabn  VDDA VDDA_BUFN 0
+vapr  VDDA VDDA_PRE  0
+vdls  VDDD VDDD_LS   0
+vddc  VDDD VDDD_DAC  0
+vdlt  VDDD VDDD_LAT  0
+* PD to the VDDA domain; without VDDD it reads PD = 1
+xls   VDDA_LS VDDD_LS VSS PD PD_HV PDB_HV ls_up
+* PTAT bias loop with its start-up; 1:4 outputs into the core, PTAT bias currents
+xbias VDDA_BIAS VSS PD_HV PDB_HV VP VN IB_BUFP IB_BUFN IB_PRE ptat_bias
+* the nine npn13G2: VP - VN = dVBE, with its TC correction
+xcore VP VN VSS ptat_core
+* one unity-gain buffer for each reference node
+xbufp VDDA_BUFP VSS VP VREFP IB_BUFP PDB_HV ref_buf
+xbufn VDDA_BUFN VSS VN VREFN IB_BUFN PDB_HV ref_buf
+* C_dec about 4 pF on each reference (DR-10: with gm >= 100 uS, tau <= 40 ns); 51.6 x 51.6 um MIM
+xcdp VREFP VSS cap_cmim w=51.6e-6 l=51.6e-6 m=1
+xcdn VREFN VSS cap_cmim w=51.6e-6 l=51.6e-6 m=1
+* the differential binary DAC with bottom-plate sampling
+xdac INP INN VREFP VREFN TOPP TOPN SMP_T SMP_B
++ BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
++ BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VDDD_DAC VSS cdac
+* preamplifier (gain about 12) and StrongARM latch: CMP = 1 when TOPP > TOPN
+xpre VDDA_PRE VSS TOPP TOPN OUTP OUTN IB_PRE preamp
+xlat VDDD_LAT VSS OUTP OUTN LATCH CMP CMPB latch
+.ends mocshuntsar_analog
+
+.subckt mocshuntsar VDDA VDDD VSS INP INN CLK PD
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY
+xana VDDA VDDD VSS INP INN PD SMP_T SMP_B LATCH
++ BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
++ BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 CMP mocshuntsar_analog
+* clock input: the pin sees the bench's 1 kOhm and 1 pF; two kit buffers square the edge
+xck1 CLK1 CLK VDDD VSS sg13g2_buf_1
+xck2 CLKI CLK1 VDDD VSS sg13g2_buf_4
+xlog CLKI PD CMP SMP_T SMP_B LATCH
++ BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
++ BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY VDDD VSS sar_ctrl
+.ends mocshuntsar
+
+.subckt mocshuntsar_rtl VDDA VDDD VSS INP INN CLK PD
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY
+xana VDDA VDDD VSS INP INN PD SMP_T SMP_B LATCH
++ BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
++ BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 CMP mocshuntsar_analog
+* the pins into the logic: thresholds at 40% and 60% of VDDD
+ain [CLK PD CMP] [dclk dpd dcmp] rtl_in
+.model rtl_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
+alog [dclk dpd dcmp] [ddrdy dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dlatch dsmpb dsmpt] null rtl_logic
+.model rtl_logic d_cosim simulation="$ROOT/build/logic/sar_ctrl_cosim.so"
+* the logic's outputs as VDDD-level edges of 1 ns (XSPICE defaults to 1 ns; set here on purpose)
+aout [ddrdy dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dlatch dsmpb dsmpt] [DRDY DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
++ BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BP9 BP8 BP7 BP6 BP5 BP4
++ BP3 BP2 BP1 BP0 LATCH SMP_B SMP_T] rtl_out
+.model rtl_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
+.ends mocshuntsar_rtl

@@ -1,0 +1,104 @@
+// Bench of sar_ctrl (run in Verilator): an ideal DAC and comparator around the logic (cmp = 1 when the trial
+// code is above the input), and checks of the cycle plan, the PD release, DRDY and illegal states.
+// Prints one line per check and a closing "N passed, N failed" line; exits non-zero on a failure.
+`timescale 1ns / 1ps
+module sar_ctrl_tb;
+    localparam int WAKE = 8;
+    logic clk = 0, pd = 1, cmp = 0;
+    logic smp_t, smp_b, latch, drdy;
+    logic [9:0] bp, bn, dout;
+    int passed = 0, failed = 0;
+
+    sar_ctrl #(.WAKE_CYCLES(WAKE)) dut (.*);
+
+    always #500 clk = ~clk;            // 1 MHz
+
+    // ideal converter: the comparator decides when LATCH rises, on the trial code then applied
+    int unsigned x = 0;                // input in LSB
+    always @(posedge latch) cmp <= (bp > 10'(x));
+
+    task automatic check(input string what, input bit ok);
+        if (ok) passed++; else begin failed++; $display("FAIL: %s", what); end
+    endtask
+
+    // order of the sampling edges and the reference connection (second review, case 2)
+    time t_smpt_fall, t_smpb_fall;
+    int order_bad = 0, latch_while_smp = 0;
+    always @(negedge smp_t) t_smpt_fall = $time;
+    always @(negedge smp_b) begin
+        t_smpb_fall = $time;
+        if (t_smpb_fall - t_smpt_fall != 500) order_bad++;
+    end
+    always @(posedge latch) if (smp_b || smp_t) latch_while_smp++;
+
+    // DRDY accounting
+    int drdy_cycles = 0;
+    always @(posedge clk) if (drdy) drdy_cycles++;
+
+    int errors, codes, first_at, n;
+    initial begin
+        repeat (5) @(posedge clk);
+        // release PD between edges, as an asynchronous input would
+        #137 pd = 0;
+        x = 700;
+        first_at = -1; n = 0;
+        while (first_at < 0 && n < 60) begin
+            @(posedge clk); #1 n++;
+            if (drdy) first_at = n;
+        end
+        // two synchroniser flops, WAKE_CYCLES, one conversion of 12 cycles (+1 for the edge it shows on)
+        check($sformatf("first DRDY %0d clocks after release (expected %0d)", first_at, 2 + WAKE + 12),
+              first_at == 2 + WAKE + 12);
+        check($sformatf("first code %0d is a real conversion of 700", dout), dout == 10'd700);
+
+        // codes over the range, one conversion each
+        errors = 0; codes = 0;
+        for (int v = 0; v < 1024; v += 37) begin
+            x = v;
+            @(posedge drdy); @(posedge drdy); #1;    // let a whole conversion run on this input
+            codes++;
+            if (dout != 10'(v)) begin errors++; $display("code %0d for input %0d", dout, v); end
+        end
+        x = 1023; @(posedge drdy); @(posedge drdy); #1; codes++; if (dout != 10'd1023) errors++;
+        check($sformatf("%0d codes equal their inputs (%0d wrong)", codes, errors), errors == 0);
+        check("BN is the complement of BP", bn == ~bp);
+
+        // DRDY one period high, once every 12 clocks
+        drdy_cycles = 0;
+        repeat (120) @(posedge clk);
+        check($sformatf("DRDY high %0d periods in 120 (expected 10)", drdy_cycles), drdy_cycles == 10);
+        check("SMP_B falls half a clock after SMP_T", order_bad == 0);
+        check("LATCH never rises while sampling", latch_while_smp == 0);
+
+        // PD in mid-conversion: DOUT held, no DRDY, tracking state
+        x = 100;
+        @(posedge drdy); repeat (5) @(posedge clk); #200 pd = 1;
+        begin
+            logic [9:0] held; held = dout; drdy_cycles = 0;
+            repeat (30) @(posedge clk);
+            check("DOUT held through PD", dout == held);
+            check("no DRDY in PD", drdy_cycles == 0 && !drdy);
+            check("tracking in PD (SMP_T = SMP_B = 1, LATCH = 0)", smp_t && smp_b && !latch);
+        end
+        #300 pd = 0;
+        first_at = -1; n = 0;
+        while (first_at < 0 && n < 60) begin @(posedge clk); #1 n++; if (drdy) first_at = n; end
+        check($sformatf("after PD again, first DRDY %0d clocks after release", first_at),
+              first_at == 2 + WAKE + 12);
+        check("and it is the input's code", dout == 10'd100);
+
+        // an illegal cycle count returns to tracking with no DRDY, then converts again
+        @(posedge clk); #1 force dut.cyc = 4'd14; @(posedge clk); #1 release dut.cyc;
+        drdy_cycles = 0;
+        repeat (2) @(posedge clk); #1;
+        check("illegal count goes back to cycle 11 with no DRDY", dut.cyc <= 4'd11 && drdy_cycles == 0);
+        x = 333; @(posedge drdy); @(posedge drdy); #1;
+        check("converts after an illegal count", dout == 10'd333);
+
+        $display("sar_ctrl: %0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "sar_ctrl bench failed");
+        $finish;
+    end
+
+    initial begin #10ms $display("time-out"); $fatal(1, "time-out"); end
+endmodule

@@ -1,0 +1,76 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, its cause, the fix. Newest at the end of each block. The figures name the
+bench and corner that showed them (all from `signoff sim signoff/mocshuntsar.toml BENCH --corner C`
+on the dates of the entries, unless an entry says a private deck).
+
+## ptat_bias, ptat_core, ls_up (2026-12-19)
+1. The core bench's operating point did not converge (gmin and source stepping both failed).
+   Cause: the self-biased loop and the start-up latches have no unique operating point.
+   Fix: each temperature is a transient from all-zero supplies (`uic`), which also runs the start-up.
+2. Start-up deadlock: PC stayed near VDDA, every cascode off. Cause: the cascodes' bias comes from the
+   loop, and the injector pulled only PG. Fix: MS1C also pulls PC down.
+3. At -40 C the start-up latch powered up in its "running" state with the loop dead (its node U drifted
+   high during the VDDA ramp). Fix: CX (X to VDDA) and CU (U to VSS), about 14 fF each, so power-up
+   lands in the start state.
+4. At fast, the collector bench stopped with 'timestep too small' in a core npn13G2 when VDDD rose
+   under VDDA. Cause (a judgement, not proven): the near-off core diodes carry pA in PD at 85 C, below
+   the default abstol of 1 pA. Fix: abstol=1e-13 chgtol=1e-16 in that deck.
+5. With the plan's TC correction (rhigh in Q1's emitter against an all-rppd loop) the residue against
+   the shunt's law was +0.19% / +0.197% at slow and fast, at the +-0.2% budget: rhigh moves +-25% over
+   the resistor corners and rppd +-10%, so the correction's size moved with the corner. Fix: the loop
+   resistor is rppd and rhigh in equal halves, and an rppd in the eight-transistor emitter subtracts
+   about 11.6% of dVBE; a change of the rhigh/rppd ratio then moves the correction's size and slope in
+   opposite directions. Residue within +-0.03% at all three corners (core bench). Consequence: VREF
+   is 48.9 mV at 27 C, not 54.7 mV, so +-4 A spans about 82% of full scale (see README, changes to
+   the plan).
+6. On PD release the start-up swings PC and PG by about 3 V in about 20 ns; through the cascodes'
+   gate-drain capacitance this kicked VP to -0.68 V and forward-biased the collector-substrate
+   junction. Fix: output cascodes L = 1 um, MS1C weak (0.5/20), 0.5 pF on IC_P and IC_N inside
+   ptat_bias. VP and VN now stay at or above +8 mV.
+7. 8/8 um mirrors (for mismatch) pushed start-up at slow to 1.96 us against a 2 us budget. Fix: 6/6 um,
+   1.1 us.
+
+## ref_buf, preamp (2026-12-19)
+1. ref_buf first bias: A0 48 dB, offset -1.4 mV. Cause: the tail ratio was set against the wrong bias
+   current, and the top mirror ran in triode. Fix: tail 24x the 0.5 uA bias leg; VCP from a
+   two-transistor replica stack; top mirror W/L 0.28.
+2. ref_buf kick left 88 uV after 450 ns and rang. Cause: a slow top mirror (sized for offset) and a weak
+   fold node, both near the 3 MHz unity-gain frequency. Fix: small top mirror (1.4/6), cascodes 16 um
+   wide, cascode branch 1.5 uA; the mirror's 0.08 mV share of the offset is the price.
+3. ref_buf sigma(Vos) 0.18-0.21 mV with the pair at L = 3.2 um (a private mismatch deck, 100-200
+   samples). Cause: the kit's absolute dL/dW mismatch does not shrink with area and comes through
+   Id/gm. Fix: pair 1250/4 um, tail 12 uA (gm 135 uS): 0.143 mV over 200 samples.
+4. preamp sigma(Vos) 0.94 mV with the pair at L = 0.5 um (private deck). Cause: the same dL term near
+   minimum L, where Vth rolls off. Fix: pair 1200/1 um: 0.36 mV.
+5. ref_buf took 35-39 us to settle to 10 uV after PD release. Cause: 63 pF of fold-sink gates on the
+   IBIAS node, slewed by IBIAS alone; VBP slow too. Fix: IBIAS into a two-diode NMOS stack driving a
+   follower that charges the sink gates; OUT pulled to VSS in PD. Wake 3.4-7.3 us. The IBIAS pin now
+   sits at 1.5-1.8 V (ptat_bias's outputs have the compliance).
+6. preamp .noise aborted with 'no data saved for Noise analysis'. Cause: with .save cards ngspice takes
+   noise vectors only from a `save` command. Fix: `save ... onoise_spectrum onoise_total inoise_total`.
+7. The buffer's loop gain read from a copy of the OTA in the bench is wrong above about 1 MHz (the
+   pair's gate capacitance couples OUT to IN). Fix: the deck says so, and prints kick_ring_uv, the
+   largest dip after a kick, as the direct stability check.
+8. `alter` of a source to a parameter fails in a control block. Fix: `.csparam`.
+
+## System benches and logic (2026-12-19)
+1. ngspice refused the d_cosim instance: 'Arrays of arrays not allowed'. Cause: bus nets named
+   BP[9] in an XSPICE node list. Fix: the top level names its bus nets BP9..BP0 (the leaves keep their
+   bus ports).
+2. A bench's code came out as a file named 'h)'. Cause: `>` and `<` in a control block are output and
+   input redirection. Fix: `gt`, `lt`, `le` in control expressions.
+3. `ngspice vlnggen` wrote a library named '.so'. Cause: it takes its output name from the first
+   argument ending in '.v'. Fix: the Makefile copies the wrapper to a .v file in the build folder.
+4. The d_cosim wrapper's outputs came out in the wrong order. Cause: the first node listed in a d_cosim
+   instance is the highest bit of each vector. Fix: the wrapper's comment and the top level list
+   [drdy dout9..0 bn9..0 bp9..0 latch smp_b smp_t] (seen in a run).
+5. The whole-macro benches failed their operating point ('temperature limiting function received
+   NaN', then gmin and source stepping failed) once the final reference cells were in. Cause: with PD
+   = 1 every npn13G2 carries no current, where its self-heating node is ill-conditioned; and the loop
+   has no unique operating point anyway. Fix: every system bench starts from zero (`uic`) with the
+   supplies ramped in 1 us and PD = 1 through the ramp (the pin table's power-up rule).
+6. A conversion of the whole macro ran at about 8 us of simulated time a minute. Cause: model
+   evaluation (PSP and VBIC) is 80% of the time, and ngspice lowers trtol from 7 to 1 when XSPICE
+   devices are present, which adds time points. Fix: `xtrtol=7` in the configuration's options (about
+   30% fewer time points in a timed 8 us run).
