@@ -70,8 +70,9 @@ model-sndr:
 	@echo "model-sndr: the real-number model (model/) is not built yet (signoff/pending)"; exit 1
 
 # ---- the tests: logic benches, measurement scripts, then the whole sign-off ----
+JOBS ?= $(shell nproc)
 test: test-logic test-tcl netlists logic
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -47,7 +47,7 @@ set nrec = 0
 set tmin = 1e9
 foreach tc -40 27 85
   option temp=$tc
-  tran 5n 47.8u uic
+  tran 20n 47.8u uic
   let vrefw = v(xdut.xana.VREFP) - v(xdut.xana.VREFN)
   let dvbew = v(xdut.xana.VP) - v(xdut.xana.VN)
   * logic levels from the settled VDDD; DRDY read at 75% (an undefined output sits at 50%)

@@ -59,7 +59,7 @@ echo "# offset record: step temp_C vcm_V vin_uV decision" > offset.rec
 set nrec = 0
 foreach tc -40 27 85
   option temp=$tc
-  tran 5n 62.6u uic
+  tran 20n 62.6u uic
   let vdiff = v(INP) - v(INN)
   let dvbew = v(xdut.VP) - v(xdut.VN)
   let vrefw = v(xdut.VREFP) - v(xdut.VREFN)
@@ -74,7 +74,8 @@ foreach tc -40 27 85
     meas tran vs find vdiff at=ts
     meas tran dc find v(CMP) at=tdec
     let vin_uv = vs*1e6
-    let dec = dc gt h
+    * the record's decision is the bit sar_ctrl keeps: 1 when the input read above mid-scale (CMP = 0)
+    let dec = dc lt h
     if k lt 9
       echo "step $tc 0 $&vin_uv $&dec" >> offset.rec
     else

@@ -2,8 +2,10 @@
 // It drives the analog macro's control nets directly and moves the differential input between MSB
 // decisions, bisecting for the input where the decision changes (architecture section 7, DR-4):
 // 3 clocks a step:
-//   rising edge, cycle 0: the last decision taken (CMP = 1: the input read above mid-scale, so the
-//                         next input is lower), the next input applied, SMP_T = 1, LATCH = 0
+//   rising edge, cycle 0: the last decision taken (CMP = 1: the top plates say the trial level is
+//                         above the input, i.e. the input read below mid-scale, so the next input
+//                         is higher; the bit sar_ctrl would keep is ~CMP), the next input applied,
+//                         SMP_T = 1, LATCH = 0
 //   falling edge, cycle 0: SMP_B = 1 (bottom plates track the input)
 //   rising edge, cycle 1: SMP_T = 0 (the sampling instant)
 //   falling edge, cycle 1: SMP_B = 0 (the cdac connects the MSB trial, BP = 1000000000)
@@ -40,8 +42,8 @@ module offset_search (
             if (skip == 2'd0 && step < 5'd18) begin
                 // the decision of this step moves the input; after the 9th the common mode changes
                 if (s == 4'd8)  w <= 10'sd0;
-                else if (cmp)   w <= w - delta;
-                else            w <= w + delta;
+                else if (cmp)   w <= w + delta;
+                else            w <= w - delta;
                 step <= step + 5'd1;
             end
             if (skip != 2'd0) skip <= skip - 2'd1;

@@ -19,8 +19,9 @@
 .param ish=4
 * the shunt's low end 0.1 V above VSS: the middle of its 0-0.2 V common-mode range
 .param vcm=0.1
-* PD released at 2 us; the first code comes 2 + 8 + 12 clocks later, the second 12 after that
-.param tpd=2u tstop=37.2u
+* supplies up in 1 us with PD = 1; PD released at 1.2 us: the first code (DRDY at 22.5 us) is
+* already a settled one (the wake bench shows it), and one conversion bounds the run's length
+.param tpd=1.2u
 
 * ---- Force ----
 .include bench/fixture.spice
@@ -38,7 +39,7 @@ xdut VDDA VDDD 0 INP INN CLK PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY mocshuntsar
 
 * ---- Control ----
 .control
-tran 2n 37.2u uic
+tran 10n 23u uic
 let vdiff = v(INP) - v(INN)
 let vrefw = v(xdut.xana.VREFP) - v(xdut.xana.VREFN)
 let dvbew = v(xdut.xana.VP) - v(xdut.xana.VN)
@@ -46,8 +47,8 @@ let dvbew = v(xdut.xana.VP) - v(xdut.xana.VN)
 let vfin = v(VDDD)[length(v(VDDD))-1]
 let half = 0.5*vfin
 let hd = 0.75*vfin
-* the second DRDY: its code is measured at DRDY's rise + 200 ns
-meas tran t_drdy2 when v(DRDY)=$&hd rise=2
+* the first DRDY: its code is measured at DRDY's rise + 200 ns
+meas tran t_drdy2 when v(DRDY)=$&hd rise=1
 let tr = t_drdy2 + 200n
 meas tran b9 find v(D9) at=tr
 meas tran b8 find v(D8) at=tr
@@ -67,21 +68,30 @@ meas tran vref avg vrefw from=t1 to=t_drdy2
 meas tran dvbe avg dvbew from=t1 to=t_drdy2
 meas tran ia avg i(vdda) from=t1 to=t_drdy2
 meas tran id avg i(vddd) from=t1 to=t_drdy2
-let ideal = 512 + 512*vin/vref
-let err = code - ideal
-let pw = -(ia*v(VDDA)[length(v(VDDA))-1] + id*vfin)*1e6
-* reference error at each decision of that conversion: VREF at each LATCH rise against its mean
-let refmax = 0
+* the reference the DAC used: VREF at each of the conversion's ten decisions (LATCH rising); its
+* mean gives the ideal code, and the largest distance of a decision's VREF from the last decision's
+* is the reference's error at the decisions (DR-10)
+meas tran tl10 when v(xdut.LATCH)=$&half rise=10 td=$&t1
+meas tran vlast find vrefw at=tl10
+set vrsum = 0
+set refmax = 0
 let k = 1
 while k le 10
   meas tran tl when v(xdut.LATCH)=$&half rise=$&k td=$&t1
   meas tran vr find vrefw at=tl
-  let e = abs(vr - vref)
-  if e gt refmax
-    let refmax = e
+  let s1 = $vrsum + vr
+  set vrsum = "$&s1"
+  let e = abs(vr - vlast)
+  if e gt $refmax
+    set refmax = "$&e"
   end
   let k = k + 1
 end
+let vref_dec = $vrsum/10
+let refmax = $refmax
+let ideal = 512 + 512*vin/vref_dec
+let err = code - ideal
+let pw = -(ia*v(VDDA)[length(v(VDDA))-1] + id*vfin)*1e6
 echo "code = $&code"
 echo "ideal_code = $&ideal"
 echo "code_error_lsb = $&err"
@@ -89,7 +99,8 @@ echo "power_uw = $&pw"
 let ia_ua = -ia*1e6
 let id_ua = -id*1e6
 let dvbe_mv = dvbe*1e3
-let vref_mv = vref*1e3
+let vref_mv = vref_dec*1e3
+let vref_mean_mv = vref*1e3
 let vin_mv = vin*1e3
 let referr_uv = refmax*1e6
 let tend_us = t_drdy2*1e6
@@ -97,6 +108,7 @@ echo "ivdda_ua = $&ia_ua"
 echo "ivddd_ua = $&id_ua"
 echo "dvbe_mv = $&dvbe_mv"
 echo "vref_mv = $&vref_mv"
+echo "vref_mean_mv = $&vref_mean_mv"
 echo "vin_mv = $&vin_mv"
 echo "ref_err_decision_uv = $&referr_uv"
 echo "t_end_us = $&tend_us"

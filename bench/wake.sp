@@ -36,7 +36,7 @@ xdut VDDA VDDD 0 INP INN CLK PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY mocshuntsar_r
 
 * ---- Control ----
 .control
-tran 5n 63u uic
+tran 20n 63u uic
 let vdiff = v(INP) - v(INN)
 let vrefw = v(xdut.xana.VREFP) - v(xdut.xana.VREFN)
 let dvbew = v(xdut.xana.VP) - v(xdut.xana.VN)

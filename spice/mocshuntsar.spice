@@ -66,9 +66,20 @@ xana VDDA VDDD VSS INP INN PD SMP_T SMP_B LATCH
 ain [CLK PD CMP] [dclk dpd dcmp] rtl_in
 .model rtl_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
 alog [dclk dpd dcmp] [ddrdy dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dlatch dsmpb dsmpt] null rtl_logic
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dlatch dsmpb dsmpt] null rtl_logic
 .model rtl_logic d_cosim simulation="$ROOT/build/logic/sar_ctrl_cosim.so"
+* BN = ~BP, as in sar_ctrl (made here: the d_cosim vector stays within 32 bits)
+ainv9 dp9 dn9 rtl_inv
+ainv8 dp8 dn8 rtl_inv
+ainv7 dp7 dn7 rtl_inv
+ainv6 dp6 dn6 rtl_inv
+ainv5 dp5 dn5 rtl_inv
+ainv4 dp4 dn4 rtl_inv
+ainv3 dp3 dn3 rtl_inv
+ainv2 dp2 dn2 rtl_inv
+ainv1 dp1 dn1 rtl_inv
+ainv0 dp0 dn0 rtl_inv
+.model rtl_inv d_inverter(rise_delay=10p fall_delay=10p)
 * the logic's outputs as VDDD-level edges of 1 ns (XSPICE defaults to 1 ns; set here on purpose)
 aout [ddrdy dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0

@@ -1,4 +1,5 @@
-// Bench of the offset bench's searcher (run in Verilator): an ideal comparator with a known offset;
+// Bench of the offset bench's searcher (run in Verilator): an ideal comparator with a known offset,
+// CMP = 1 when the input is below its threshold (as the macro's: the trial level is above the input);
 // the tested inputs of each common mode must bracket the offset within 2 units.
 `timescale 1ns / 1ps
 module offset_search_tb;
@@ -15,7 +16,7 @@ module offset_search_tb;
     int hi0 [2] = '{-1000, -1000};
     always @(posedge latch) begin
         int m; m = dq[13];
-        cmp <= (w > offs[m]);
+        cmp <= !(w > offs[m]);
         if (w > offs[m]) lo1[m] = (w < lo1[m]) ? w : lo1[m];
         else             hi0[m] = (w > hi0[m]) ? w : hi0[m];
     end

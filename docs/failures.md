@@ -72,5 +72,20 @@ on the dates of the entries, unless an entry says a private deck).
    supplies ramped in 1 us and PD = 1 through the ramp (the pin table's power-up rule).
 6. A conversion of the whole macro ran at about 8 us of simulated time a minute. Cause: model
    evaluation (PSP and VBIC) is 80% of the time, and ngspice lowers trtol from 7 to 1 when XSPICE
-   devices are present, which adds time points. Fix: `xtrtol=7` in the configuration's options (about
-   30% fewer time points in a timed 8 us run).
+   devices are present, which adds time points; and the print step (5 ns) capped the internal step.
+   Fix: `xtrtol=7` in the configuration's options (about 30% fewer time points in a timed 8 us run)
+   and a 20 ns print step in drift, offset and wake (1.7 times faster in a timed 12 us run; the
+   truncation-error control still sets the step at every edge).
+7. The RTL's DRDY read high while the logic was in reset, and DOUT's bit 9 was stuck. Cause: ngspice's
+   d_cosim shim for Verilator reads each output bit with a 32-bit shift, and the first wrapper's
+   output vector had 34 bits. Fix: BN (= ~BP) is made in the top level with XSPICE inverters, and the
+   d_cosim vector has 24 bits (its order checked in a run: the first node listed is bit 23).
+8. The drift and offset benches ran their first temperature only: after it, DRDY never came. Cause:
+   the d_cosim instance keeps its state (and its time) across analyses in one ngspice session. Fix:
+   `reset` after each temperature, which makes a new instance (checked with a three-run deck).
+9. The code read all ones at the start of a run. Cause: the benches took VDDD's first sample (0 V, the
+   ramp's start) as the logic level. Fix: the settled VDDD (last sample); DRDY read at 75% of it, since
+   an undefined XSPICE output sits at 50%.
+10. typ (logic as cells) did not finish in 40 minutes for 37 us. Cause: the kit cells' fast edges and
+   a 2 ns print step (ngspice's largest internal step). Fix: the first code is already a settled one
+   (the wake bench shows it), so typ stops after it (23 us), with a 10 ns print step.
