@@ -49,7 +49,45 @@ met/missed is against its limit. Corners: typ (tt, 1.2/3.3 V, 27 C), slow (ss, 1
 wcs passives and HBT), fast (ff, 1.32/3.6 V, 85 C, bcs). The whole `signoff run` of CI gives every
 row at every corner and over the mismatch samples; its table is build/signoff/mocshuntsar/.
 
-RESULTS_TABLE
+| Row (limit) | Figure | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| Active power (<= 450 uW, typ) | typ.power_uw | **326.8 uW** (VDDA 98.4 uA, VDDD 1.8 uA) | | | typ, logic as cells; VREF moved 2.1 uV at most between the ten decisions (DR-10) |
+| Typical conversion, own row (+-2 LSB) | typ.code_error_lsb | **-0.84 LSB** (code 930, ideal 930.85 from VREF 48.90 mV at the decisions) | | | typ, logic as cells |
+| Gain drift after the 27 C correction (+-1.5%) | drift.gain_drift_pct | 0.004% | 0.014% | 0.014% | drift (RTL in d_cosim) |
+| Gain drift, 10 fixed-seed mismatch samples (+-1.5%) | drift.gain_drift_pct | worst 0.230% (0.044-0.230%) | | | drift, typ samples 1-10 |
+| Gain drift from the codes alone, own row (1.5%) | drift.gain_drift_codes_pct | 0% | 0% | 0% | drift |
+| Offset before trim (<= 2 mV) | offset.offset_uv | 10 uV | 10 uV | 10 uV | offset (bench search, 20 uV bracket) |
+| Offset before trim, 10 samples (<= 2 mV) | offset.offset_uv | worst 1230 uV (sample 10; 150-1230 uV) | | | offset, typ samples 1-10 |
+| Offset after the 27 C zero reading (<= 400 uV) | offset.offset_shift_uv | 0 uV | 20 uV | 0 uV | offset, CM 0 and 0.2 V |
+| Offset after the zero reading, 10 samples (<= 400 uV) | offset.offset_shift_uv | worst **420 uV (missed, sample 6)**; the other nine 80-180 uV | | | offset, typ samples 1-10 |
+| Input-referred noise at 85 C (<= 70 uV, estimate) | noise.noise_uv | **99.6 uV (missed)** | **85.9 uV (missed)** | **118.1 uV (missed)** | noise (kT/C 64 / 60 / 69 uV; alpha 0.52 / 0.55 / 0.50) |
+| Wake-up from PD release (<= 25 us) | wake.wake_us | 21.5 us | 21.5 us | 21.5 us | wake (RTL in d_cosim) |
+| Power-down current, fast 85 C (<= 2 uA) | pd.pd_current_ua | 0.031 uA (27 C, not judged) | | 1.56 uA (logic cells 1.29, cdac 0.22, latch 0.05; VDDA 1.9 nA) | pd, logic as cells |
+| Every collector below 1.5 V at VDDA 3.6 V | collector.vc_max_v | 0.878 V | 1.014 V | 0.742 V | collector |
+| Model drift agreement (<= 0.3 pp) | model.drift_agreement_pp | not built (the model is issue 3) | | | |
+| SNDR >= 54 dB, INL +-1 LSB (stretch) | model.sndr_db, model.inl_lsb | not built | | | |
+
+Blocks (own rows and budgets of the plan):
+
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| core: VREF at 27 C | 48.90 mV | 49.37 mV | 48.24 mV | core |
+| core: residue against the shunt's law at -40 / 85 C (+-0.2%) | -0.003 / +0.005% | -0.029 / +0.021% | +0.008 / +0.005% | core |
+| core: loop current | 2.52 uA | 2.14 uA | 3.05 uA | core |
+| latch: decides 10 uV (<= 100 ns) | 4.7 ns | 9.3 ns | 3.7 ns | latch |
+| cdac: break-before-make | 4.95 ns | 4.99 ns | 5.05 ns | cdac |
+| cdac: C_side | 4.61 pF | 5.04 pF | 4.18 pF | cdac |
+| ref_buf: A0, gm, current | 99.6 dB, 135 uS, 18.4 uA | 101.8 dB, 135 uS, 14.2 uA | 97.3 dB, 134 uS, 22.0 uA | refbuf |
+| ref_buf: error 450 ns after a 10 mV kick on 4 pF (+-5 uV) | -1.2 uV | -1.4 uV | -1.2 uV | refbuf |
+| preamp: gain, output CM, tau | 9.3, 0.40 V, 44.6 ns | 10.2, 0.34 V, 51.8 ns | 8.4, 0.43 V, 37.9 ns | preamp |
+| preamp: error 450 ns after a full step (+-5 uV) | 3.0 uV | **10.5 uV (missed)** | 0.6 uV | preamp |
+| preamp: smallest input-pair Vsd at input CM 0.3 V | 0.47 V | 0.66 V | 0.30 V | preamp |
+
+Every figure of the first table is from the whole `signoff run` of `.ci/run` on a clean clone of this
+project (2026-12-19, 84 minutes on 8 cores; its verdict was FAIL only because three block rows lacked
+a reason for having no VDDD supply, now given, and the pending list still named two rows that pass).
+The block figures are from `signoff sim` of each block bench on 2026-12-19 (ref_buf and preamp at the
+three corners after that run). Rows that miss are on signoff/pending with their figures.
 
 ## Pins
 

@@ -54,6 +54,29 @@ on the dates of the entries, unless an entry says a private deck).
    largest dip after a kick, as the direct stability check.
 8. `alter` of a source to a parameter fails in a control block. Fix: `.csparam`.
 
+## cdac, latch (2026-12-19)
+1. The latch decided +-10 uV with the wrong sign (30 uV was right). Cause: the NAND SR latch loads its
+   set and reset inputs differently in each held state; through a single inverter this kicked back into
+   the regenerating nodes, an anti-hysteresis of roughly 10-30 uV. Fix: a three-inverter chain, first
+   stage minimum size; 1 uV and 3 uV now decide right (latch bench, ok_sign).
+2. Latch offset over budget: sigma about 2.7 mV at the latch (0.23 mV through the preamp) with pair
+   8/0.5 um and cross pairs 2/0.2 and 1/0.2 um (a private mismatch deck, 8 seeds). Cause: the NMOS
+   cross-coupled pair (a 4/1 um lv NMOS pair measured 4.8 mV sigma, against 2.8 mV from 3.9 mV.um).
+   Fix: pair 32/0.5, PMOS cross pair 16/0.5, NMOS cross pair 8/2 um: about 1.4 mV (0.12 mV referred).
+   The price: 9.3 ns to decide 10 uV at slow instead of 1.6 ns.
+3. The block benches' `.meas ... param=` lines failed under signoff ('insertnumber: fails'). Fix:
+   compute with `let` in the control block.
+4. The cdac bench stopped with 'timestep too small' at the SMP_B edge with reltol 1e-6 and chgtol
+   1e-18. Fix: reltol 1e-5, vntol 1e-7, abstol 1e-14 in that deck (microvolt figures need them).
+5. The first non-overlap delay (L = 0.5 um stages) left 0.22 ns between reference-off and input-on.
+   Fix: L = 2 um stages, about 5 ns at every corner; bbm_ns is measured on the MSB's own gate pair.
+6. Open, not a design failure: with the kit's cap_cmim mismatch model (tt_mismatch), a node coupled
+   only through cap_cmim drifts by itself in ngspice, about 12 uV/us on a 200-unit test node and about
+   7.5 uV/us differential on the top plates in one cdac seed (1.5 uV/us without mismatch); a plain C
+   with the same model card and a fixed scale does not drift; the top switch carries 0.1 pA. The
+   model's `scale` parameter is the suspect (a private deck; not traced further). It acts on the
+   sub-LSB readings and the offset search of the mismatch rows.
+
 ## System benches and logic (2026-12-19)
 1. ngspice refused the d_cosim instance: 'Arrays of arrays not allowed'. Cause: bus nets named
    BP[9] in an XSPICE node list. Fix: the top level names its bus nets BP9..BP0 (the leaves keep their
