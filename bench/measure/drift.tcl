@@ -23,7 +23,7 @@
 # usage: tclsh drift.tcl [RECORD]   (default: drift.rec in $SIGNOFF_DIR, else here)
 source [file join [file dirname [info script]] record.tcl]
 
-set file [expr {[llength $argv] ? [lindex $argv 0] : [record::default drift.rec]}]
+set file [record::argument $argv drift.rec]
 set rows [record::rows [record::read $file] rec 4]
 
 foreach r $rows {

@@ -16,7 +16,7 @@
 # usage: tclsh offset.tcl [RECORD]   (default: offset.rec in $SIGNOFF_DIR, else here)
 source [file join [file dirname [info script]] record.tcl]
 
-set file [expr {[llength $argv] ? [lindex $argv 0] : [record::default offset.rec]}]
+set file [record::argument $argv offset.rec]
 set rows [record::rows [record::read $file] step 4]
 
 foreach r $rows {

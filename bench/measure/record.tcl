@@ -63,9 +63,10 @@ proc record::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# The record's default place: the run folder that signoff names in SIGNOFF_DIR (a post script starts
-# in the project's root), else the current folder.
-proc record::default {name} {
+# The record a script reads: its first argument, else NAME in the run folder that signoff names in
+# SIGNOFF_DIR (a post script starts in the project's root), else NAME in the current folder.
+proc record::argument {argv name} {
+    if {[llength $argv]} { return [lindex $argv 0] }
     if {[info exists ::env(SIGNOFF_DIR)]} { return [file join $::env(SIGNOFF_DIR) $name] }
     return $name
 }

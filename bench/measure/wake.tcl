@@ -16,7 +16,7 @@
 # usage: tclsh wake.tcl [RECORD]   (default: wake.rec in $SIGNOFF_DIR, else here)
 source [file join [file dirname [info script]] record.tcl]
 
-set file [expr {[llength $argv] ? [lindex $argv 0] : [record::default wake.rec]}]
+set file [record::argument $argv wake.rec]
 set all [record::read $file]
 set rel [record::rows $all release 1]
 set exp [record::rows $all expect 1]
