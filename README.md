@@ -62,7 +62,7 @@ row at every corner and over the mismatch samples; its table is build/signoff/mo
 | Offset after the zero reading, 10 samples (<= 400 uV) | offset.offset_shift_uv | worst **420 uV (missed, sample 6)**; the other nine 80-180 uV | | | offset, typ samples 1-10 |
 | Input-referred noise at 85 C (<= 70 uV, estimate) | noise.noise_uv | **99.6 uV (missed)** | **85.9 uV (missed)** | **118.1 uV (missed)** | noise (kT/C 64 / 60 / 69 uV; alpha 0.52 / 0.55 / 0.50) |
 | Wake-up from PD release (<= 25 us) | wake.wake_us | 21.5 us | 21.5 us | 21.5 us | wake (RTL in d_cosim) |
-| Power-down current, fast 85 C (<= 2 uA) | pd.pd_current_ua | 0.031 uA (27 C, not judged) | | 1.56 uA (logic cells 1.29, cdac 0.22, latch 0.05; VDDA 1.9 nA) | pd, logic as cells |
+| Power-down current, fast 85 C (<= 2 uA) | pd.pd_current_ua | 0.031 uA (27 C, not judged; `signoff sim ... pd --corner typ`) | | 1.56 uA (logic cells 1.29, cdac 0.22, latch 0.05; VDDA 1.9 nA) | pd, logic as cells |
 | Every collector below 1.5 V at VDDA 3.6 V | collector.vc_max_v | 0.878 V | 1.014 V | 0.742 V | collector |
 | Model drift agreement (<= 0.3 pp) | model.drift_agreement_pp | not built (the model is issue 3) | | | |
 | SNDR >= 54 dB, INL +-1 LSB (stretch) | model.sndr_db, model.inl_lsb | not built | | | |
