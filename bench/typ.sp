@@ -48,8 +48,8 @@ let vfin = v(VDDD)[length(v(VDDD))-1]
 let half = 0.5*vfin
 let hd = 0.75*vfin
 * the first DRDY: its code is measured at DRDY's rise + 200 ns
-meas tran t_drdy2 when v(DRDY)=$&hd rise=1
-let tr = t_drdy2 + 200n
+meas tran t_drdy when v(DRDY)=$&hd rise=1
+let tr = t_drdy + 200n
 meas tran b9 find v(D9) at=tr
 meas tran b8 find v(D8) at=tr
 meas tran b7 find v(D7) at=tr
@@ -62,12 +62,12 @@ meas tran b1 find v(D1) at=tr
 meas tran b0 find v(D0) at=tr
 let code = 512*(b9 gt half) + 256*(b8 gt half) + 128*(b7 gt half) + 64*(b6 gt half) + 32*(b5 gt half) + 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 * the conversion that made it ran from 12 clocks before its DRDY
-let t1 = t_drdy2 - 12u
-meas tran vin avg vdiff from=t1 to=t_drdy2
-meas tran vref avg vrefw from=t1 to=t_drdy2
-meas tran dvbe avg dvbew from=t1 to=t_drdy2
-meas tran ia avg i(vdda) from=t1 to=t_drdy2
-meas tran id avg i(vddd) from=t1 to=t_drdy2
+let t1 = t_drdy - 12u
+meas tran vin avg vdiff from=t1 to=t_drdy
+meas tran vref avg vrefw from=t1 to=t_drdy
+meas tran dvbe avg dvbew from=t1 to=t_drdy
+meas tran ia avg i(vdda) from=t1 to=t_drdy
+meas tran id avg i(vddd) from=t1 to=t_drdy
 * the reference the DAC used: VREF at each of the conversion's ten decisions (LATCH rising); its
 * mean gives the ideal code, and the largest distance of a decision's VREF from the last decision's
 * is the reference's error at the decisions (DR-10)
@@ -103,7 +103,7 @@ let vref_mv = vref_dec*1e3
 let vref_mean_mv = vref*1e3
 let vin_mv = vin*1e3
 let referr_uv = refmax*1e6
-let tend_us = t_drdy2*1e6
+let tend_us = t_drdy*1e6
 echo "ivdda_ua = $&ia_ua"
 echo "ivddd_ua = $&id_ua"
 echo "dvbe_mv = $&dvbe_mv"
