@@ -51,6 +51,11 @@ test-logic:
 	verilator $(VLFLAGS) -Wno-SYNCASYNCNET --top-module sar_ctrl_tb -Mdir build/tb/ctrl \
 	    rtl/sar_ctrl.sv tests/sar_ctrl_tb.sv -o sar_ctrl_tb > build/tb/ctrl.log 2>&1 || { cat build/tb/ctrl.log; exit 1; }
 	build/tb/ctrl/sar_ctrl_tb
+	@# FR-6: a WAKE_CYCLES that the 4-bit wake counter cannot hold must stop elaboration
+	@if verilator --lint-only -GWAKE_CYCLES=16 --top-module sar_ctrl rtl/sar_ctrl.sv > build/tb/wake16.log 2>&1; \
+	    then echo "FAIL: sar_ctrl elaborated with WAKE_CYCLES = 16"; exit 1; \
+	    else grep -q "does not fit the 4-bit wake counter" build/tb/wake16.log || { cat build/tb/wake16.log; exit 1; }; \
+	    echo "PASS: sar_ctrl refuses WAKE_CYCLES = 16 (its wake counter has 4 bits)"; fi
 	verilator $(VLFLAGS) -Wno-WIDTHEXPAND --top-module offset_search_tb -Mdir build/tb/search \
 	    bench/offset_search.sv tests/offset_search_tb.sv -o offset_search_tb > build/tb/search.log 2>&1 || { cat build/tb/search.log; exit 1; }
 	build/tb/search/offset_search_tb

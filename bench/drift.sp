@@ -1,13 +1,17 @@
-* drift: gain and offset over temperature, -4, 0 and +4 A at -40, 27 and 85 C in one run
+* drift: gain and offset over temperature, at both ends of the input common mode, in one run
 * Logic: the RTL of sar_ctrl in ngspice's d_cosim (build/logic/sar_ctrl_cosim.so); every analog
-* leaf as transistors. At each temperature one transient from zero: supplies up in 1 us, PD
-* released at 2 us, then three
-* conversions at -4, 0 and +4 A (the current steps just after each DRDY, in the tracking phase).
+* leaf as transistors. At each of -40, 27 and 85 C one transient from zero: supplies up in 1 us, PD
+* released at 2 us, then five conversions: -4, 0 and +4 A with the shunt's low end at 0 V, then +4 and
+* -4 A with it at 0.2 V (the common-mode range's two ends: second review, case 3). The current and the
+* common mode step just after each DRDY, in the tracking phase.
 * Each conversion is recorded as its code (DOUT) and as a reading below one LSB: the trial code of
-* bit 0 less the top-plate residue left after the last trial, referred to the input with alpha taken
-* from the same conversion's MSB trial (the top plates' common mode against the references' and the
-* input's). The record drift.rec goes to bench/measure/drift.tcl, which prints the figures.
-* Printed here: the state the figures rest on (DR-6): dVBE and VREF at 27 C, alpha, the time reached.
+* bit 0 less the top-plate residue left after the last trial, referred to the input with the
+* differential alpha of the same conversion (FR-3): the change of the top plates' difference from the
+* MSB trial (D = 512) to the bit-8 trial (D = 512 b9 + 256), against its ideal 2 (D8 - D9) VREF / 1024.
+* The common-mode alpha (TOPP + TOPN)/(VREFP + VREFN - INP - INN), which the reading used before FR-3,
+* is printed beside it at 27 C. The record drift.rec goes to bench/measure/drift.tcl, which prints the
+* figures. Printed here: the state the figures rest on (DR-6): dVBE and VREF at 27 C, both alphas,
+* the time reached.
 
 * ---- Include ----
 .include spice/mocshuntsar.spice
@@ -18,16 +22,18 @@
 * ---- Parameters ----
 * 1 us clock: one conversion is 12 cycles
 .param tck=1u
-* the shunt's low end 0.1 V above VSS: the middle of its common-mode range
-.param vcm=0.1
-* supplies up in 1 us with PD = 1; PD released at 2 us: DRDYs at 23.5, 35.5 and 47.5 us
-* (2 synchroniser + 8 wake + 12 cycles)
-.param tpd=2u t1=23.5u t2=35.5u t3=47.5u
+* the shunt's low end: 0 V for the first three conversions, 0.2 V for the last two
+.param vcm=0
+* supplies up in 1 us with PD = 1; PD released at 2 us: DRDYs at 23.5, 35.5, 47.5, 59.5 and 71.5 us
+* (2 synchroniser + 8 wake + 12 cycles, then 12 a conversion)
+.param tpd=2u t1=23.5u t2=35.5u t3=47.5u t4=59.5u
+* ... stepping to 0.2 V after the third DRDY, in the tracking phase; both supplies ramp from 0 us
+.param vcm2=0.2 tcm={t3+0.1u} tsa=0 tsd=0
 
 * ---- Force ----
 .include bench/fixture.spice
-* -4 A for the first conversion, 0 A for the second, +4 A for the third
-ish SHN SHP pwl(0 -4 {t1+0.1u} -4 {t1+0.15u} 0 {t2+0.1u} 0 {t2+0.15u} 4)
+* -4, 0, +4 A at a common mode of 0 V, then +4 and -4 A at 0.2 V
+ish SHN SHP pwl(0 -4 {t1+0.1u} -4 {t1+0.15u} 0 {t2+0.1u} 0 {t2+0.15u} 4 {t4+0.1u} 4 {t4+0.15u} -4)
 * PD = 1 from the start, through the supplies' ramp (the pin table's power-up rule)
 vpd PD 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
 
@@ -41,27 +47,36 @@ xdut VDDA VDDD 0 INP INN CLK PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY mocshuntsar_r
 
 * ---- Control ----
 .control
-echo "# drift record: rec temp_C current_A code reading_LSB" > drift.rec
+echo "# drift record: rec temp_C vcm_V current_A code reading_LSB" > drift.rec
 * counters and constants are control variables: vectors go with the plots that `destroy all` removes
 set nrec = 0
 set tmin = 1e9
 foreach tc -40 27 85
   option temp=$tc
-  tran 20n 47.8u uic
+  tran 20n 71.8u uic
   let vrefw = v(xdut.xana.VREFP) - v(xdut.xana.VREFN)
   let dvbew = v(xdut.xana.VP) - v(xdut.xana.VN)
+  let vtopw = v(xdut.xana.TOPP) - v(xdut.xana.TOPN)
   * logic levels from the settled VDDD; DRDY read at 75% (an undefined output sits at 50%)
   let vfin = v(VDDD)[length(v(VDDD))-1]
   let h = 0.5*vfin
   let hd = 0.75*vfin
+  let asum = 0
+  let csum = 0
   let k = 0
-  while k lt 3
+  while k lt 5
     let kk = k + 1
     meas tran td when v(DRDY)=$&hd rise=$&kk
-    * a DRDY away from its planned time (23.5, 35.5, 47.5 us) would misplace the current steps:
-    * leave the row out (the record is then short, and drift.tcl refuses it)
+    * a DRDY away from its planned time (23.5 us, then every 12 us) would misplace the current and
+    * common-mode steps: leave the row out (the record is then short, and drift.tcl refuses it)
     let t_expect = 23.5e-6 + 12e-6*k
+    * -4, 0, +4 A at 0 V, then +4 and -4 A at 0.2 V
     let cur = -4 + 4*k
+    let vcmk = 0
+    if k gt 2
+      let cur = 4 - 8*(k - 3)
+      let vcmk = 0.2
+    end
     if abs(td - t_expect) lt 0.2e-6
       let tr = td + 200n
       meas tran b9 find v(D9) at=tr
@@ -75,34 +90,44 @@ foreach tc -40 27 85
       meas tran b1 find v(D1) at=tr
       meas tran b0 find v(D0) at=tr
       let code = 512*(b9 gt h) + 256*(b8 gt h) + 128*(b7 gt h) + 64*(b6 gt h) + 32*(b5 gt h) + 16*(b4 gt h) + 8*(b3 gt h) + 4*(b2 gt h) + 2*(b1 gt h) + (b0 gt h)
-      * alpha from the MSB trial, 20 ns before the first decision (falling edge of cycle 1)
+      * differential alpha (FR-3): the top plates' difference 20 ns before the MSB decision (trial
+      * D = 512, falling edge of cycle 1) and 20 ns before the bit-8 decision (D = 512 b9 + 256)
       let ta = td - 9.5u - 20n
+      let tb = ta + 1u
+      meas tran vta find vtopw at=ta
+      meas tran vtb find vtopw at=tb
+      meas tran vrb find vrefw at=tb
+      let dd = 512*(b9 gt h) - 256
+      let alpha = (vtb - vta)*512/(dd*vrb)
+      * common-mode alpha, as read before FR-3: printed beside it, not used
       meas tran atp find v(xdut.xana.TOPP) at=ta
       meas tran atn find v(xdut.xana.TOPN) at=ta
       meas tran arp find v(xdut.xana.VREFP) at=ta
       meas tran arn find v(xdut.xana.VREFN) at=ta
       meas tran aip find v(INP) at=ta
       meas tran ain find v(INN) at=ta
-      let alpha = (atp + atn)/(arp + arn - aip - ain)
+      let alpha_cm = (atp + atn)/(arp + arn - aip - ain)
+      let asum = asum + alpha
+      let csum = csum + alpha_cm
       * the residue of the bit-0 trial, 20 ns before the edge that raises DRDY
       let tz = td - 20n
-      meas tran ztp find v(xdut.xana.TOPP) at=tz
-      meas tran ztn find v(xdut.xana.TOPN) at=tz
+      meas tran zt find vtopw at=tz
       meas tran zref find vrefw at=tz
       let dt = code - (b0 gt h) + 1
-      let reading = dt - (ztp - ztn)*512/(alpha*zref)
-      echo "rec $tc $&cur $&code $&reading" >> drift.rec
+      let reading = dt - zt*512/(alpha*zref)
+      echo "rec $tc $&vcmk $&cur $&code $&reading" >> drift.rec
       let n1 = $nrec + 1
       set nrec = "$&n1"
-      if $tc = 27
-        echo "alpha_$&kk = $&alpha"
-      end
     end
     let k = k + 1
   end
   if $tc = 27
-    meas tran dvbe avg dvbew from=12u to=46u
-    meas tran vref avg vrefw from=12u to=46u
+    let a_diff = asum/5
+    let a_cm = csum/5
+    echo "alpha_diff_27 = $&a_diff"
+    echo "alpha_cm_27 = $&a_cm"
+    meas tran dvbe avg dvbew from=12u to=70u
+    meas tran vref avg vrefw from=12u to=70u
     let dvbe_mv = dvbe*1e3
     let vref_mv = vref*1e3
     echo "dvbe_27_mv = $&dvbe_mv"

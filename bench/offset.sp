@@ -3,11 +3,13 @@
 * own sequencer and input search, bench/offset_search.sv in d_cosim (build/logic/offset_search.so):
 * sample, MSB trial, MSB decision, 3 clocks a step, the differential input bisected between decisions
 * inside one transient per temperature (no operating-point restarts between steps; DR-4): 9
-* decisions at a common mode of 0 V, then 9 at 0.2 V (second review, case 3), to a bracket of 20 uV.
+* decisions at a common mode of 0 V from zero, then 6 at 0.2 V starting from the first common mode's
+* threshold (FR-5; +-0.62 mV around it: second review, case 3), each to a bracket of 20 uV.
 * The MSB decision at code 512 is the converter's mid-scale decision: sampling, the DAC's P/N
 * asymmetry and switch injection, the preamplifier and the latch all act on it; the logic adds none.
-* The record offset.rec goes to bench/measure/offset.tcl, which prints the figures.
-* Printed here: dVBE and VREF at 27 C and the time reached (DR-6).
+* The record offset.rec (each decision, and VREF at each temperature) goes to bench/measure/offset.tcl,
+* which prints the figures: the shift is taken in codes, as the customer reads it (FR-1).
+* Printed here: dVBE at 27 C and whether the search ran all its steps (DR-6); VREF by offset.tcl.
 
 * ---- Include ----
 .include spice/mocshuntsar.spice
@@ -54,19 +56,19 @@ xdut VDDA VDDD 0 INP INN 0 SMP_T SMP_B LATCH HI 0 0 0 0 0 0 0 0 0 0 HI HI HI HI 
 
 * ---- Control ----
 .control
-echo "# offset record: step temp_C vcm_V vin_uV decision" > offset.rec
+echo "# offset record: step temp_C vcm_V vin_uV decision; vref temp_C mV" > offset.rec
 * the row counter is a control variable: vectors go with the plots that `destroy all` removes
 set nrec = 0
 foreach tc -40 27 85
   option temp=$tc
-  tran 20n 62.6u uic
+  tran 20n 53.6u uic
   let vdiff = v(INP) - v(INN)
   let dvbew = v(xdut.VP) - v(xdut.VN)
   let vrefw = v(xdut.VREFP) - v(xdut.VREFN)
   let vfin = v(VDDD)[length(v(VDDD))-1]
   let h = 0.5*vfin
   let k = 0
-  while k lt 18
+  while k lt 15
     * step k: sampled at the rising edge of its cycle 1 (9.5 + 3k us), decided in cycle 2's low
     * half, taken at 11.5 + 3k us (the searcher skips its first three sequences)
     let ts = 9.5u + 3u*k - 10n
@@ -85,14 +87,17 @@ foreach tc -40 27 85
     set nrec = "$&n1"
     let k = k + 1
   end
+  * VREF over the search at this temperature: offset.tcl carries each offset in codes (FR-1)
+  meas tran vref avg vrefw from=9u to=53u
+  let vref_mv = vref*1e3
+  echo "vref $tc $&vref_mv" >> offset.rec
+  let n1 = $nrec + 1
+  set nrec = "$&n1"
   if $tc = 27
-    meas tran dvbe avg dvbew from=9u to=62u
-    meas tran vref avg vrefw from=9u to=62u
+    meas tran dvbe avg dvbew from=9u to=53u
     let dvbe_mv = dvbe*1e3
-    let vref_mv = vref*1e3
     echo "dvbe_27_mv = $&dvbe_mv"
-    echo "vref_27_mv = $&vref_mv"
-    meas tran done find v(DONE) at=62.55u
+    meas tran done find v(DONE) at=53.55u
     let searched = done gt h
     echo "search_done = $&searched"
   end

@@ -10,10 +10,13 @@
 //   rising edge, cycle 1: SMP_T = 0 (the sampling instant)
 //   falling edge, cycle 1: SMP_B = 0 (the cdac connects the MSB trial, BP = 1000000000)
 //   falling edge, cycle 2: LATCH = 1 (the MSB decision), until the next rising edge
-// The first three sequences (t < 8.5 us: supplies and reference coming up) are not counted. Then 9 decisions at the first common mode (cm = 0)
-// and 9 at the second (cm = 1): the input starts at 0 and moves by 256, 128, ... 2 units after each
-// of the first eight (the deck sets the unit: 10 uV), so it covers +-5.1 mV and ends in a bracket of
-// 2 units (20 uV).
+// The first three sequences (t < 8.5 us: supplies and reference coming up) are not counted. Then 9
+// decisions at the first common mode (cm = 0): the input starts at 0 and moves by 256, 128, ... 2 units
+// after each of the first eight (the deck sets the unit: 10 uV), so it covers +-5.1 mV and ends in a
+// bracket of 2 units (20 uV). Then 6 at the second (cm = 1), starting from the last input tested at the
+// first and moving by 32, 16, ... 2 units (FR-5: no search from zero again): +-0.62 mV around the first
+// common mode's threshold, again to 2 units. A threshold that moved further with the common mode gives
+// no bracket, which the measurement script refuses.
 // One input vector and one output vector for d_cosim; the first node listed is the highest bit:
 //   inputs  [clk cmp]
 //   outputs [done cm w9..w0 latch smp_b smp_t]      (w: the input in units, two's complement)
@@ -25,7 +28,7 @@ module offset_search (
     wire clk = din[1];
     wire cmp = din[0];
     logic [1:0] cyc;
-    logic [4:0] step;                 // decisions taken so far, 0..18
+    logic [4:0] step;                 // decisions taken so far, 0..15
     logic signed [9:0] w;
     logic smp_t, smp_b, latch_en;
     logic [1:0] skip;                 // sequences left to skip at the start
@@ -34,16 +37,19 @@ module offset_search (
         skip = 2'd3;
     end
 
-    wire [3:0] s = (step >= 5'd9) ? 4'(step - 5'd9) : step[3:0];   // decision within this mode
-    wire signed [9:0] delta = 10'sd256 >>> s;
+    localparam logic [4:0] N0 = 5'd9, N = 5'd15;   // decisions at the first mode, in all
+    // the move after this decision: 256 >> step at the first mode, 32 >> (step - 9) at the second; none
+    // after the last decision of each mode (the second mode starts where the first ended)
+    wire signed [9:0] delta = (step < N0 - 5'd1) ? (10'sd256 >>> step) :
+                              (step == N0 - 5'd1 || step >= N - 5'd1) ? 10'sd0 :
+                              (10'sd32 >>> (step - N0));
     always_ff @(posedge clk) begin
         cyc <= (cyc == 2'd2) ? 2'd0 : cyc + 2'd1;
         if (cyc == 2'd2) begin
-            if (skip == 2'd0 && step < 5'd18) begin
+            if (skip == 2'd0 && step < N) begin
                 // the decision of this step moves the input; after the 9th the common mode changes
-                if (s == 4'd8)  w <= 10'sd0;
-                else if (cmp)   w <= w + delta;
-                else            w <= w - delta;
+                if (cmp) w <= w + delta;
+                else     w <= w - delta;
                 step <= step + 5'd1;
             end
             if (skip != 2'd0) skip <= skip - 2'd1;
@@ -54,7 +60,7 @@ module offset_search (
     always_ff @(negedge clk) smp_b <= (cyc == 2'd0);
 
     wire latch = latch_en & ~clk;
-    wire cm    = (step >= 5'd9);
-    wire done  = (step == 5'd18);
+    wire cm    = (step >= N0);
+    wire done  = (step == N);
     assign dq = {done, cm, w, latch, smp_b, smp_t};
 endmodule

@@ -19,6 +19,8 @@
 .param ish=4
 * the shunt's low end 0.1 V above VSS: the middle of its 0-0.2 V common-mode range
 .param vcm=0.1
+* no common-mode step; both supplies ramp from 0 us
+.param vcm2=0.1 tcm=1 tsa=0 tsd=0
 * supplies up in 1 us with PD = 1; PD released at 1.2 us: the first code (DRDY at 22.5 us) is
 * already a settled one (the wake bench shows it), and one conversion bounds the run's length
 .param tpd=1.2u

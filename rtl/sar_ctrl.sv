@@ -44,6 +44,11 @@ module sar_ctrl #(
     logic       latch_en;            // LATCH may rise in the low half of this cycle
     wire        woke = (wake == 4'(WAKE_CYCLES));
 
+    // the wake counter must hold WAKE_CYCLES (FR-6): checked when the design is elaborated
+    if (WAKE_CYCLES < 1 || WAKE_CYCLES > 15) begin : g_wake_range
+        $error("sar_ctrl: WAKE_CYCLES = %0d does not fit the 4-bit wake counter (1..15)", WAKE_CYCLES);
+    end
+
     wire [3:0] cyc_next = (cyc > LAST)        ? LAST :   // illegal: back to tracking
                           (cyc == LAST && !woke) ? LAST :  // waiting for the reference
                           (cyc == LAST)       ? 4'd0 : cyc + 4'd1;
