@@ -1,5 +1,5 @@
 # mocshuntsar: build and run targets. The run targets call `signoff sim` on the configuration;
-# `make test` runs the logic bench, the Tcl tests and the whole `signoff run`.
+# `make test` runs the logic bench, the Tcl tests, the drawn core's and then the whole `signoff run`.
 SHELL       := /bin/bash
 CONFIG      := signoff/mocshuntsar.toml
 CORNER      ?= typ
@@ -11,8 +11,8 @@ NETLISTS    := $(CELLS:%=build/netlists/%.spice)
 KITCELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LOGIC_PORTS := clk pd cmp smp_t smp_b latch $(foreach b,bp bn dout,$(foreach i,9 8 7 6 5 4 3 2 1 0,$(b)[$(i)])) drdy
 
-.PHONY: all netlists logic typ drift wake ref-layout model-sndr test test-logic test-tcl clean
-all: netlists logic
+.PHONY: all netlists logic layout layout-png typ drift wake ref-layout model-sndr test test-logic test-tcl clean
+all: netlists logic layout
 
 # ---- leaf netlists: xschem writes each leaf's .subckt (port order from its .sym) ----
 netlists: $(NETLISTS)
@@ -22,6 +22,21 @@ build/netlists/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) $(abspath $<) >/dev/null
 	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ---- layout: ptat_core drawn by a Magic Tcl script; Magic does not write the resistor marks
+# (EXTBlock on rppd and rhigh, nSD on rhigh), which layout/marks.py (KLayout) adds. Every configuration
+# that lists the cell's layout simulates its extraction, so the benches below need it.
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/ptat_core.gds
+build/layout/ptat_core.gds: layout/ptat_core.tcl layout/marks.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat_core.tcl > build/layout/magic.log 2>&1 </dev/null \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@[ -s $@ ] || { tail -20 build/layout/magic.log; echo "no $@"; exit 1; }
+	klayout -zz -r layout/marks.py -rd gds=$@
+# the committed picture of the layout (run by hand after a change of the layout)
+layout-png: build/layout/ptat_core.gds
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=docs/img/ptat_core_layout.png
 
 # ---- logic: kit cells (Yosys) for typ and pd; a d_cosim library (Verilator) for the other benches ----
 logic: build/logic/sar_ctrl.spice build/logic/sar_ctrl_cosim.so build/logic/offset_search.so
@@ -58,20 +73,24 @@ test-tcl:
 	tclsh tests/measure_test.tcl
 
 # ---- runs (the platform's targets): signoff sim on the configuration ----
-typ: netlists logic
+typ: netlists logic layout
 	signoff sim $(CONFIG) typ --corner typ
-drift: netlists logic
+drift: netlists logic layout
 	signoff sim $(CONFIG) drift --corner $(CORNER) --samples 0
-wake: netlists logic
+wake: netlists logic layout
 	signoff sim $(CONFIG) wake --corner $(CORNER)
-ref-layout:
-	@echo "ref-layout: the drawn reference core (layout/ptat_core.tcl) is not built yet (issue 2 of the plan's order; signoff/pending)"; exit 1
+# the drawn core: its script, then DRC, LVS, extraction and its block bench (signoff/ptat_core.toml),
+# then the drift bench of the whole macro on the extracted core (about 15 minutes)
+ref-layout: netlists logic layout
+	signoff run signoff/ptat_core.toml
+	signoff sim $(CONFIG) drift --corner $(CORNER) --samples 0
 model-sndr:
 	@echo "model-sndr: the real-number model (model/) is not built yet (signoff/pending)"; exit 1
 
 # ---- the tests: logic benches, measurement scripts, then the whole sign-off ----
 JOBS ?= $(shell nproc)
-test: test-logic test-tcl netlists logic
+test: test-logic test-tcl netlists logic layout
+	signoff run signoff/ptat_core.toml
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
