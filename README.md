@@ -29,10 +29,13 @@ simulations showed better (below).
     make test     # the tests: logic benches, measurement-script tests, and the whole `signoff run`
 
 Both do all their set-up (leaf netlists from xschem, the logic's cells from Yosys, the d_cosim
-libraries from Verilator) on a machine of the `chip` kind, which carries ngspice, xschem, Yosys,
-Verilator, Tcl and the IHP kit under PDK_ROOT. `.ci/run` installs the Debian packages it uses and
-runs `make test`. Other targets: `make drift CORNER=slow`, `make wake`, `make netlists`, `make logic`;
-`make ref-layout` and `make model-sndr` stop with a message until their parts exist.
+libraries from Verilator, the drawn ptat_core's GDS from Magic) on a machine of the `chip` kind,
+which carries ngspice, xschem, Yosys, Verilator, Magic, netgen, KLayout, Tcl and the IHP kit under
+PDK_ROOT. `.ci/run` installs the Debian packages it uses and
+runs `make test`. Other targets: `make drift CORNER=slow`, `make wake`, `make netlists`, `make logic`,
+`make layout` (the drawn ptat_core), `make ref-layout` (that layout's DRC, LVS, extraction and block
+bench through signoff/ptat_core.toml, then the drift bench on the extracted core, about 15 minutes);
+`make model-sndr` stops with a message until its part exists.
 
 **Sign-off.** The project needs `signoff`, the project's tested sign-off command, on PATH. `make
 test` runs `signoff run signoff/mocshuntsar.toml`; its last line is the verdict, and only
@@ -89,6 +92,22 @@ a reason for having no VDDD supply, now given, and the pending list still named 
 The block figures are from `signoff sim` of each block bench on 2026-12-19 (ref_buf and preamp at the
 three corners after that run). Rows that miss are on signoff/pending with their figures.
 
+**ptat_core drawn** (2026-12-20; docs/img/ptat_core_layout.png). layout/ptat_core.tcl draws the nine
+npn13G2 as a 3x3 common centroid (Q1 in the centre), RA and RC below, a substrate ring around:
+32 x 35 um, 1129 um2. Since then signoff/mocshuntsar.toml simulates its extraction (Magic, C only) in
+every row; the tables above were made on the schematic before that.
+
+| Figure | typ | slow | fast | Run |
+|---|---|---|---|---|
+| DRC errors (kit deck), LVS | 0, match (11 devices, 3 ports) | | | `signoff run signoff/ptat_core.toml` (SIGNOFF PASS) |
+| Wiring capacitance, extracted | 32.3 fF (VN-VSS 10.2, EN-VSS 9.1, VN-EN 5.6, EP-VSS 2.3, VP-VSS 1.6) | | | same run |
+| alone: VREF at 27 C, 10 uA PTAT each side | 53.73 mV | 54.04 mV | 53.43 mV | `signoff sim signoff/ptat_core.toml alone` |
+| alone: residue against the shunt's law -40 / 85 C | -0.11 / +0.22% | +0.10 / +0.05% | -0.33 / +0.39% | same (ideal currents: no loop cancellation) |
+| core on the extraction: VREF at 27 C | 53.725 mV | 54.182 mV | 53.077 mV | `signoff sim signoff/mocshuntsar.toml core` (schematic: the same to 5 digits) |
+| core on the extraction: residue -40 / 85 C (+-0.2%) | +0.021 / -0.014% | -0.002 / -0.001% | +0.036 / -0.016% | same |
+| drift on the extracted core: gain drift (1.5%) | 0.014% | | | `make ref-layout` (drift, typ, `--samples 0`), 23.6 min on a shared machine |
+| drift on the extracted core: from codes, decision spread, VREF, codes at +-4 A | 0.262%, 1.14 LSB, 53.28 mV, 893 / 130 | | | same |
+
 ## Pins
 
 | Pin | Dir | Domain | Meaning |
@@ -134,8 +153,12 @@ three corners after that run). Rows that miss are on signoff/pending with their 
     bench/measure/*.tcl                the measurement scripts; tests/measure_test.tcl their tests
     tests/sar_ctrl_tb.sv, tests/offset_search_tb.sv   logic benches (Verilator)
     tests/faults/*.patch               planted faults (deliberate test bugs) for signoff's fault check
+    layout/ptat_core.tcl               the drawn reference core (Magic); layout/marks.py adds the resistor
+                                       marks Magic omits; layout/png.py draws docs/img/ptat_core_layout.png
     signoff/mocshuntsar.toml           the configuration; mocshuntsar.limits.toml the locked copy;
                                        pending the open list
+    signoff/ptat_core.toml             the drawn core alone (kind analog): DRC, LVS, extraction, bench
+                                       bench/ptat_core_alone.sp
     docs/failures.md, docs/review.md   design failures met; the review table
 
-Generated files (build/netlists, build/logic) are made by the Makefile and not committed.
+Generated files (build/netlists, build/logic, build/layout) are made by the Makefile and not committed.

@@ -112,3 +112,15 @@ on the dates of the entries, unless an entry says a private deck).
 10. typ (logic as cells) did not finish in 40 minutes for 37 us. Cause: the kit cells' fast edges and
    a 2 ns print step (ngspice's largest internal step). Fix: the first code is already a settled one
    (the wake bench shows it), so typ stops after it (23 us), with a 10 ns print step.
+
+## ptat_core drawn (2026-12-20)
+The first layout from layout/ptat_core.tcl passed the kit's DRC, netgen LVS and extraction unchanged
+(`signoff run signoff/ptat_core.toml`); what failed was around it.
+1. The core bench at two corners at once: the second run stopped with 'SIGNOFF ERROR: another run is
+   using build/signoff/mocshuntsar.sim.core; give another --out'. Cause: one run folder per
+   configuration and bench. Fix: corners one after another (about 20 s each), or `--out`.
+2. The block rows of signoff/ptat_core.toml were ERROR: 'the deck of bench alone never uses {vdd},
+   which this row or its corners set'. Cause: the core has no supply pin (two PTAT current sources feed
+   it), and the corners carry vdd. Fix: each row's reason says so.
+3. Not a failure, for probes: the extracted netlist keeps Q1's name (XQ1) but numbers the eight
+   (X2..X9), so a probe of @q.x...xq5 works only on the schematic (no bench probes them).
