@@ -6,7 +6,11 @@
 *   2.5 us    next trial D = 768: settle_err_uv is V(TOPP)-V(TOPN) at 2.95 us against its value at 3.49 us
 *   3.5 us    code D = 698 (1010111010): err_lsb against the ideal formula with alpha from the 512 -> 768 step
 *   4.55 us   100 fC into TOPP (1 uA for 100 ns): C_tot = Q/dV, C_side = alpha*C_tot, Cp = (1-alpha)*C_tot
-*   5-6 us    sample 0 V; 6.0 us SMP_T falls; 6.5 us MSB trial: inj_uv is the top-plate differential at 7.45 us
+*   5.0 us    SMP_T rises (top plates to VSS), input to 0 V; 5.5 us SMP_B rises, as sar_ctrl does it (half a
+*             clock after SMP_T): the bottoms fall from the references to the input, vtop_min_v is the lowest
+*             top plate from 5.4 to 6.0 us (FR-8; no preamp load on the top plates: the largest dip)
+*   6.0 us    SMP_T falls (0.5 us of tracking, as in sar_ctrl); 6.5 us MSB trial: inj_uv is the top-plate
+*             differential at 7.45 us
 * Ideal: V(TOPP)-V(TOPN) = alpha*[(2D-1024)/1024*VREF - (VINP-VINN)]
 
 * ---- Include: none (signoff adds the models and the cells)
@@ -32,29 +36,29 @@ RRN vrn vrefn {rref}
 VINP vinp 0 PWL(0 {vcm+vd1/2} 5u {vcm+vd1/2} 5.001u {vcm})
 VINN vinn 0 PWL(0 {vcm-vd1/2} 5u {vcm-vd1/2} 5.001u {vcm})
 VSMPT smpt 0 PWL(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0)
-VSMPB smpb 0 PWL(0 {vdd} 1.5u {vdd} 1.501u 0 5u 0 5.001u {vdd} 6.5u {vdd} 6.501u 0)
+VSMPB smpb 0 PWL(0 {vdd} 1.5u {vdd} 1.501u 0 5.5u 0 5.501u {vdd} 6.5u {vdd} 6.501u 0)
 IQ 0 topp PULSE(0 1u 4.55u 1n 1n 99n 10u)
-* BP: 0, 512 (1.5 us), 768 (2.5 us), 698 (3.5 us), 0 (5.5 us), 512 (6.5 us); BN = NOT BP
-VBP9 bp9 0 PWL(0 0 1.5u 0 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u {vdd} 5.5u {vdd} 5.501u 0 6.5u 0 6.501u {vdd})
-VBP8 bp8 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u {vdd} 3.5u {vdd} 3.501u 0 5.5u 0 5.501u 0 6.5u 0 6.501u 0)
-VBP7 bp7 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u {vdd} 5.5u {vdd} 5.501u 0 6.5u 0 6.501u 0)
-VBP6 bp6 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u 0 5.5u 0 5.501u 0 6.5u 0 6.501u 0)
-VBP5 bp5 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u {vdd} 5.5u {vdd} 5.501u 0 6.5u 0 6.501u 0)
-VBP4 bp4 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u {vdd} 5.5u {vdd} 5.501u 0 6.5u 0 6.501u 0)
-VBP3 bp3 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u {vdd} 5.5u {vdd} 5.501u 0 6.5u 0 6.501u 0)
-VBP2 bp2 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u 0 5.5u 0 5.501u 0 6.5u 0 6.501u 0)
-VBP1 bp1 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u {vdd} 5.5u {vdd} 5.501u 0 6.5u 0 6.501u 0)
-VBP0 bp0 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u 0 5.5u 0 5.501u 0 6.5u 0 6.501u 0)
-VBN9 bn9 0 PWL(0 {vdd} 1.5u {vdd} 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u 0 5.5u 0 5.501u {vdd} 6.5u {vdd} 6.501u 0)
-VBN8 bn8 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u 0 3.5u 0 3.501u {vdd} 5.5u {vdd} 5.501u {vdd} 6.5u {vdd} 6.501u {vdd})
-VBN7 bn7 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u 0 5.5u 0 5.501u {vdd} 6.5u {vdd} 6.501u {vdd})
-VBN6 bn6 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u {vdd} 5.5u {vdd} 5.501u {vdd} 6.5u {vdd} 6.501u {vdd})
-VBN5 bn5 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u 0 5.5u 0 5.501u {vdd} 6.5u {vdd} 6.501u {vdd})
-VBN4 bn4 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u 0 5.5u 0 5.501u {vdd} 6.5u {vdd} 6.501u {vdd})
-VBN3 bn3 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u 0 5.5u 0 5.501u {vdd} 6.5u {vdd} 6.501u {vdd})
-VBN2 bn2 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u {vdd} 5.5u {vdd} 5.501u {vdd} 6.5u {vdd} 6.501u {vdd})
-VBN1 bn1 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u 0 5.5u 0 5.501u {vdd} 6.5u {vdd} 6.501u {vdd})
-VBN0 bn0 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u {vdd} 5.5u {vdd} 5.501u {vdd} 6.5u {vdd} 6.501u {vdd})
+* BP: 0, 512 (1.5 us), 768 (2.5 us), 698 (3.5 us), 0 (6.0 us, while SMP_B is high, as sar_ctrl), 512 (6.5 us); BN = NOT BP
+VBP9 bp9 0 PWL(0 0 1.5u 0 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u {vdd} 6.0u {vdd} 6.001u 0 6.5u 0 6.501u {vdd})
+VBP8 bp8 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u {vdd} 3.5u {vdd} 3.501u 0 6.0u 0 6.001u 0 6.5u 0 6.501u 0)
+VBP7 bp7 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u {vdd} 6.0u {vdd} 6.001u 0 6.5u 0 6.501u 0)
+VBP6 bp6 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u 0 6.0u 0 6.001u 0 6.5u 0 6.501u 0)
+VBP5 bp5 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u {vdd} 6.0u {vdd} 6.001u 0 6.5u 0 6.501u 0)
+VBP4 bp4 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u {vdd} 6.0u {vdd} 6.001u 0 6.5u 0 6.501u 0)
+VBP3 bp3 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u {vdd} 6.0u {vdd} 6.001u 0 6.5u 0 6.501u 0)
+VBP2 bp2 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u 0 6.0u 0 6.001u 0 6.5u 0 6.501u 0)
+VBP1 bp1 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u {vdd} 6.0u {vdd} 6.001u 0 6.5u 0 6.501u 0)
+VBP0 bp0 0 PWL(0 0 1.5u 0 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u 0 6.0u 0 6.001u 0 6.5u 0 6.501u 0)
+VBN9 bn9 0 PWL(0 {vdd} 1.5u {vdd} 1.501u 0 2.5u 0 2.501u 0 3.5u 0 3.501u 0 6.0u 0 6.001u {vdd} 6.5u {vdd} 6.501u 0)
+VBN8 bn8 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u 0 3.5u 0 3.501u {vdd} 6.0u {vdd} 6.001u {vdd} 6.5u {vdd} 6.501u {vdd})
+VBN7 bn7 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u 0 6.0u 0 6.001u {vdd} 6.5u {vdd} 6.501u {vdd})
+VBN6 bn6 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u {vdd} 6.0u {vdd} 6.001u {vdd} 6.5u {vdd} 6.501u {vdd})
+VBN5 bn5 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u 0 6.0u 0 6.001u {vdd} 6.5u {vdd} 6.501u {vdd})
+VBN4 bn4 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u 0 6.0u 0 6.001u {vdd} 6.5u {vdd} 6.501u {vdd})
+VBN3 bn3 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u 0 6.0u 0 6.001u {vdd} 6.5u {vdd} 6.501u {vdd})
+VBN2 bn2 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u {vdd} 6.0u {vdd} 6.001u {vdd} 6.5u {vdd} 6.501u {vdd})
+VBN1 bn1 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u 0 6.0u 0 6.001u {vdd} 6.5u {vdd} 6.501u {vdd})
+VBN0 bn0 0 PWL(0 {vdd} 1.5u {vdd} 1.501u {vdd} 2.5u {vdd} 2.501u {vdd} 3.5u {vdd} 3.501u {vdd} 6.0u {vdd} 6.001u {vdd} 6.5u {vdd} 6.501u {vdd})
 
 * ---- DUT
 x1 vinp vinn vrefp vrefn topp topn smpt smpb bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
@@ -66,13 +70,17 @@ x1 vinp vinn vrefp vrefn topp topn smpt smpb bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1
 * settle_err_uv |Vd(2.95 us) - Vd(3.49 us)|, 450 ns after the 512 -> 768 trial
 * c_side_pf, cp_top_ff   from the test charge: dV(TOPP) - dV(TOPN) (TOPN takes out the common drift)
 * inj_uv       |Vd| at 7.45 us, zero input, MSB trial (the top-plate offset, not divided by alpha)
-* bbm_ns       break-before-make inside the cell (DR-15), worst of the two SMP_B edges, on the MSB's VREFP
-*              gate pair (GPP9 NMOS gate, GPBP9 PMOS gate): at 1.5 us from IN_EN falling through 20 % of
-*              VDDD to the first of GPP9 rising through 20 % / GPBP9 falling through 80 %; at 5.0 us from
-*              the last of GPP9 falling through 20 % / GPBP9 rising through 80 % to IN_EN rising through 20 %
+* bbm_ns       break-before-make inside the cell (DR-15), worst of the two SMP_B edges, on the PMOS reference
+*              switches' gates GH9 (MSB: P to VREFP, N to VREFN) and GL8 (bit 8: P to VREFN, N to VREFP),
+*              which both switch at both edges in this bench's codes: at 1.5 us from IN_EN falling through
+*              20 % of VDDD to the first of GH9 / GL8 falling through 80 % (a PMOS gate at 80 % of VDDD is
+*              above every reference: off); at 5.5 us from the last of GH9 / GL8 rising through 80 % to IN_EN
+*              rising through 20 %
+* vtop_min_v   the lowest of TOPP and TOPN from 5.4 to 6.0 us (SMP_B rising, FR-8)
+* samp_err_uv  |V(BOTP9) - V(VINP)| just before SMP_T falls at 6.0 us: the MSB bottom plate tracked the input
 
 * ---- Probe
-.save v(topp) v(topn) v(vrefp) v(vrefn) v(vinp) v(vinn) v(vddd) v(x1.in_en) v(x1.gpp9) v(x1.gpbp9)
+.save v(topp) v(topn) v(vrefp) v(vrefn) v(vinp) v(vinn) v(vddd) v(x1.in_en) v(x1.gh9) v(x1.gl8) v(x1.botp9)
 
 * ---- Control
 .control
@@ -97,19 +105,30 @@ meas tran vddv find v(vddd) at=1u
 let v20 = 0.2 * vddv
 let v80 = 0.8 * vddv
 meas tran t_in_off when v(x1.in_en)=$&v20 fall=1 from=1.4u
-meas tran t_ron_n when v(x1.gpp9)=$&v20 rise=1 from=1.4u
-meas tran t_ron_p when v(x1.gpbp9)=$&v80 fall=1 from=1.4u
-meas tran t_roff_n when v(x1.gpp9)=$&v20 fall=1 from=4.9u
-meas tran t_roff_p when v(x1.gpbp9)=$&v80 rise=1 from=4.9u
-meas tran t_in_on when v(x1.in_en)=$&v20 rise=1 from=4.9u
-let t_ref_on = t_ron_n
-if t_ron_p lt t_ron_n
-  let t_ref_on = t_ron_p
+meas tran t_ron_h when v(x1.gh9)=$&v80 fall=1 from=1.4u
+meas tran t_ron_l when v(x1.gl8)=$&v80 fall=1 from=1.4u
+meas tran t_roff_h when v(x1.gh9)=$&v80 rise=1 from=5.4u
+meas tran t_roff_l when v(x1.gl8)=$&v80 rise=1 from=5.4u
+meas tran t_in_on when v(x1.in_en)=$&v20 rise=1 from=5.4u
+meas tran t_in_on80 when v(x1.in_en)=$&v80 rise=1 from=5.4u
+meas tran vtp_min min v(topp) from=5.4u to=6.0u
+meas tran vtn_min min v(topn) from=5.4u to=6.0u
+meas tran vb9 find v(x1.botp9) at=5.995u
+meas tran vi9 find v(vinp) at=5.995u
+let t_ref_on = t_ron_h
+if t_ron_l lt t_ron_h
+  let t_ref_on = t_ron_l
 end
-let t_ref_off = t_roff_n
-if t_roff_p gt t_roff_n
-  let t_ref_off = t_roff_p
+let t_ref_off = t_roff_h
+if t_roff_l gt t_roff_h
+  let t_ref_off = t_roff_l
 end
+let vtop_min_v = vtp_min
+if vtn_min lt vtp_min
+  let vtop_min_v = vtn_min
+end
+let samp_err_uv = abs(vb9 - vi9) * 1e6
+let in_en_rise_ns = (t_in_on80 - t_in_on) * 1e9
 let bbm_fall_ns = (t_ref_on - t_in_off) * 1e9
 let bbm_rise_ns = (t_in_on - t_ref_off) * 1e9
 let bbm_ns = bbm_fall_ns
@@ -127,6 +146,6 @@ let inj_uv = abs(vd_zero) * 1e6
 let vref_mv = vref * 1e3
 let top_cm_v = vtcm
 let t_end_us = 7.5
-print bbm_fall_ns bbm_rise_ns bbm_ns alpha c_side_pf cp_top_ff err_lsb settle_err_uv inj_uv vref_mv top_cm_v t_end_us
+print bbm_fall_ns bbm_rise_ns bbm_ns alpha c_side_pf cp_top_ff err_lsb settle_err_uv inj_uv vref_mv top_cm_v vtop_min_v samp_err_uv in_en_rise_ns t_end_us
 .endc
 .end
