@@ -77,10 +77,14 @@ x1 vinp vinn vrefp vrefn topp topn smpt smpb bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1
 *              above every reference: off); at 5.5 us from the last of GH9 / GL8 rising through 80 % to IN_EN
 *              rising through 20 %
 * vtop_min_v   the lowest of TOPP and TOPN from 5.4 to 6.0 us (SMP_B rising, FR-8)
+* pn_gap_ns    P/N overlap inside bit 8 (BP8 up at 2.5 us, down at 3.5 us): the time the gate turning on
+*              falls through VREFN - 0.3 V less the time the gate turning off rises through it, worst of the
+*              two edges; above 0 the VREFP and VREFN switches of the bit are never on together (a PMOS
+*              switch on VREFN conducts below about VREFN - 0.4 V)
 * samp_err_uv  |V(BOTP9) - V(VINP)| just before SMP_T falls at 6.0 us: the MSB bottom plate tracked the input
 
 * ---- Probe
-.save v(topp) v(topn) v(vrefp) v(vrefn) v(vinp) v(vinn) v(vddd) v(x1.in_en) v(x1.gh9) v(x1.gl8) v(x1.botp9)
+.save v(topp) v(topn) v(vrefp) v(vrefn) v(vinp) v(vinn) v(vddd) v(x1.in_en) v(x1.gh9) v(x1.gh8) v(x1.gl8) v(x1.botp9)
 
 * ---- Control
 .control
@@ -114,6 +118,12 @@ meas tran t_in_on80 when v(x1.in_en)=$&v80 rise=1 from=5.4u
 meas tran vtp_min min v(topp) from=5.4u to=6.0u
 meas tran vtn_min min v(topn) from=5.4u to=6.0u
 meas tran vb9 find v(x1.botp9) at=5.995u
+meas tran vrn find v(vrefn) at=2.4u
+let vpn = vrn - 0.3
+meas tran t_h8_on when v(x1.gh8)=$&vpn fall=1 from=2.4u
+meas tran t_l8_off when v(x1.gl8)=$&vpn rise=1 from=2.4u
+meas tran t_h8_off when v(x1.gh8)=$&vpn rise=1 from=3.4u
+meas tran t_l8_on when v(x1.gl8)=$&vpn fall=1 from=3.4u
 meas tran vi9 find v(vinp) at=5.995u
 let t_ref_on = t_ron_h
 if t_ron_l lt t_ron_h
@@ -129,6 +139,10 @@ if vtn_min lt vtp_min
 end
 let samp_err_uv = abs(vb9 - vi9) * 1e6
 let in_en_rise_ns = (t_in_on80 - t_in_on) * 1e9
+let pn_gap_ns = (t_h8_on - t_l8_off) * 1e9
+if (t_l8_on - t_h8_off) * 1e9 lt pn_gap_ns
+  let pn_gap_ns = (t_l8_on - t_h8_off) * 1e9
+end
 let bbm_fall_ns = (t_ref_on - t_in_off) * 1e9
 let bbm_rise_ns = (t_in_on - t_ref_off) * 1e9
 let bbm_ns = bbm_fall_ns
@@ -146,6 +160,6 @@ let inj_uv = abs(vd_zero) * 1e6
 let vref_mv = vref * 1e3
 let top_cm_v = vtcm
 let t_end_us = 7.5
-print bbm_fall_ns bbm_rise_ns bbm_ns alpha c_side_pf cp_top_ff err_lsb settle_err_uv inj_uv vref_mv top_cm_v vtop_min_v samp_err_uv in_en_rise_ns t_end_us
+print bbm_fall_ns bbm_rise_ns bbm_ns alpha c_side_pf cp_top_ff err_lsb settle_err_uv inj_uv vref_mv top_cm_v vtop_min_v samp_err_uv in_en_rise_ns pn_gap_ns t_end_us
 .endc
 .end

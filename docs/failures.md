@@ -76,6 +76,25 @@ on the dates of the entries, unless an entry says a private deck).
    with the same model card and a fixed scale does not drift; the top switch carries 0.1 pA. The
    model's `scale` parameter is the suspect (a private deck; not traced further). It acts on the
    sub-LSB readings and the offset search of the mismatch rows.
+7. (2026-12-20) FR-7 traced: the element is the 55 mOhm series resistor R1 inside the kit's cap_cmim
+   subcircuit (libs.tech/ngspice/models, capacitors_mod.lib and capacitors_mod_mismatch.lib: `R1 PLUS 1
+   r=55m`, then C1 from node 1 to MINUS), not the mismatch `scale`. Private decks (build/fr7, not
+   committed): a node held only by 100 + 100 units drifts 2.0 uV/us with cap_typ and 3.5 uV/us with
+   cap_typ_mismatch; the same units without R1 (mismatch kept) drift 0; R1 at 5.5 Ohm 0.01 uV/us, at
+   550 Ohm 0; more time points drift more (1 ns steps 6.1 uV/us), trap less than gear (0.5 uV/us);
+   reltol does not change it. So it is ngspice's charge loss at each time point on a floating node
+   tied through an 18 S conductance to a few-fF capacitor (tau 4e-16 s), not a physical current. In the
+   cdac with the top plates floating 40 us at 360 points/us (the whole macro's density): with R1,
+   seed 2 +117 uV differential and -368 uV common mode; the same draw without R1 -0.0001 uV and
+   -0.8 uV. With the floating node on MINUS (no R1 between it and C1) the small deck drifts 0. Not
+   mended in the design: the top plates stay on the MIM top plate (PLUS), which carries less parasitic
+   than the Metal5 bottom plate; the size is stated in the report and in review FR-7.
+8. (2026-12-20) FR-8: the 1.5x DAC with the old IN_EN pull-up (2/0.13 um) dips the top plates to
+   -0.547 V at fast when SMP_B rises (cdac bench with that one device changed, a private run; no preamp
+   load). Cause: the bottoms fall 0.67 V through the input switches much faster than the top switches
+   can hold 7 pF, so the top plates follow the bottoms by C_side / (C_side + Cp). Fix: IN_EN's pull-up is a 0.15/4 um PMOS (rise 16-19 ns
+   20-80 %, its fall stays fast), the top switches 6/0.45 um: vtop_min_v -0.21 to -0.22 V at the three
+   corners with no preamp load (cdac bench), the bottoms still track the input to 0.1 uV in 0.5 us.
 
 ## System benches and logic (2026-12-19)
 1. ngspice refused the d_cosim instance: 'Arrays of arrays not allowed'. Cause: bus nets named
