@@ -15,7 +15,7 @@ simulations showed better (below).
                     │  (npn self-bias,         (9x npn13G2,  ─VN──► ref_buf ──VREFN─┤ (C_dec 4 pF)
                     │   start-up, 1:4)          1 : 8, TC corr.)                    │
                     │     │IB_BUF x2, IB_PRE                                        ▼
-    INP ─────────────────────────────────────────────► cdac (bottom-plate, 2 x 1024 units of 4.5 fF)
+    INP ─────────────────────────────────────────────► cdac (bottom-plate, 2 x 1024 units of 6.8 fF)
     INN ─────────────────────────────────────────────►  TOPP,TOPN ──► preamp (hv PMOS pair, R loads)
                                                                           │ OUTP,OUTN (CM 0.4 V)
                                                        latch (StrongARM, PMOS input, VDDD) ◄─┘
@@ -75,8 +75,10 @@ Blocks (own rows and budgets of the plan):
 | core: residue against the shunt's law at -40 / 85 C (+-0.2%) | -0.003 / +0.005% | -0.029 / +0.021% | +0.008 / +0.005% | core |
 | core: loop current | 2.52 uA | 2.14 uA | 3.05 uA | core |
 | latch: decides 10 uV (<= 100 ns) | 4.7 ns | 9.3 ns | 3.7 ns | latch |
-| cdac: break-before-make | 4.95 ns | 4.99 ns | 5.05 ns | cdac |
-| cdac: C_side | 4.61 pF | 5.04 pF | 4.18 pF | cdac |
+| cdac: break-before-make | 6.02 ns | 6.40 ns | 5.90 ns | cdac (2026-12-20, 172 MOS) |
+| cdac: C_side | 6.99 pF | 7.65 pF | 6.32 pF | cdac (2026-12-20) |
+| cdac: trial error 450 ns after 512 -> 768 (<= 5 uV) | 0.07 uV | 0.22 uV | 0.12 uV | cdac (2026-12-20) |
+| cdac: lowest top plate when SMP_B rises, no preamp load (>= -0.3 V, FR-8) | -0.217 V | -0.207 V | -0.219 V | cdac (2026-12-20) |
 | ref_buf: A0, gm, current | 99.6 dB, 135 uS, 18.4 uA | 101.8 dB, 135 uS, 14.2 uA | 97.3 dB, 134 uS, 22.0 uA | refbuf |
 | ref_buf: error 450 ns after a 10 mV kick on 4 pF (+-5 uV) | -1.2 uV | -1.4 uV | -1.2 uV | refbuf |
 | preamp: gain, output CM, tau | 9.3, 0.40 V, 44.6 ns | 10.2, 0.34 V, 51.8 ns | 8.4, 0.43 V, 37.9 ns | preamp |
