@@ -1,0 +1,76 @@
+# Crossed corners (issue 5)
+
+The three locked corners pair slow transistors with the cold end, the low supplies and worst-case
+passives, and fast transistors with the hot end, the high supplies and best-case ones. The
+specification's ranges allow the crossings too. Each block's shortest bench was run once at each
+crossing, outside CI, with the configuration signoff/crossed.toml (the project's configuration plus six
+crossed corners; the locked corners are unchanged):
+
+    signoff sim signoff/crossed.toml BENCH --corner CORNER
+
+| Corner | MOS | VDDD / VDDA | Temperature | Passives and npn13G2 |
+|---|---|---|---|---|
+| ss_hot | ss | 1.08 / 3.0 V | 85 C | wcs |
+| ff_cold | ff | 1.32 / 3.6 V | -40 C | bcs |
+| ff_hot_lowv | ff | 1.08 / 3.0 V | 85 C | bcs |
+| ss_cold_highv | ss | 1.32 / 3.6 V | -40 C | wcs |
+| ss_bcs | ss | 1.08 / 3.0 V | -40 C | bcs |
+| ff_wcs | ff | 1.32 / 3.6 V | 85 C | wcs |
+
+All runs on 2026-12-20, schematic netlists (the reference core's extraction where its layout key
+applies: core and collector were run before the core was drawn, on its schematic, which the extraction
+matches to five digits in the core bench). "Met" is against the row's limit.
+
+## ptat_bias + ptat_core + ls_up: bench `core`
+The bench runs -40, 27 and 85 C itself at each corner; the corner sets the models and supplies.
+
+| Corner | VREF at 27 C | residue -40 / 85 C (+-0.2%) | loop current | VP at -40 C, VN at 85 C |
+|---|---|---|---|---|
+| ss_hot | 54.18 mV | -0.002 / -0.001% | 2.14 uA | 0.802, 0.607 V |
+| ff_cold | 53.08 mV | +0.036 / -0.016% | 3.05 uA | 0.799, 0.602 V |
+| ff_hot_lowv | 53.08 mV | +0.036 / -0.016% | 3.05 uA | 0.799, 0.602 V |
+| ss_cold_highv | 54.18 mV | -0.002 / -0.001% | 2.14 uA | 0.802, 0.607 V |
+| ss_bcs | 53.08 mV | +0.036 / -0.015% | 3.05 uA | 0.799, 0.602 V |
+| ff_wcs | 54.18 mV | -0.002 / -0.002% | 2.14 uA | 0.802, 0.607 V |
+
+All met. The reference follows its passives and npn13G2 corner, not the MOS corner.
+
+## ptat_bias + ptat_core + ls_up: bench `collector` (at VDDA = 3.6 V, `--at vdd_hv=3.6`)
+
+| Corner | highest collector (<= 1.5 V) | loop after ramps and PD toggles (>= 1 uA) |
+|---|---|---|
+| ss_hot | 0.785 V | 2.75 uA |
+| ff_cold | 0.986 V | 2.19 uA |
+| ff_hot_lowv | 0.742 V | 3.88 uA |
+| ss_cold_highv | 1.014 V | 1.52 uA |
+| ss_bcs | 0.974 V | 2.19 uA |
+| ff_wcs | 0.793 V | 2.75 uA |
+
+All met.
+
+## ref_buf: bench `refbuf`
+
+| Corner | A0 | gm | current | phase margin (read high: bench header) | kick error after 450 ns (+-5 uV) | ring | output error at 0.45 / 0.95 V |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 98.1 dB | 129 uS | 21.8 uA | 112 deg | -1.8 uV | 50 uV | 25.2 / 4.5 uV |
+| ff_cold | 101.4 dB | 141 uS | 14.5 uA | 113 deg | -0.9 uV | 73 uV | 15.1 / 10.4 uV |
+| ff_hot_lowv | 97.7 dB | 133 uS | 21.9 uA | 115 deg | -1.3 uV | 45 uV | 22.4 / 5.6 uV |
+| ss_cold_highv | 101.7 dB | 136 uS | 14.4 uA | 110 deg | -1.2 uV | 76 uV | 12.9 / 8.4 uV |
+| ss_bcs | 101.8 dB | 135 uS | 14.2 uA | 110 deg | -1.4 uV | 79 uV | 8.8 / 4.4 uV |
+| ff_wcs | 97.3 dB | 134 uS | 22.0 uA | 116 deg | -1.2 uV | 43 uV | 27.8 / 10.2 uV |
+
+Row `refbuf_kick` met at all six. The current is over the plan's 20 uA budget at 85 C (21.8-22.0 uA,
+as at the locked fast corner): a budget of the plan, not a row; the active-power row is judged at typical.
+
+## cdac: bench `cdac` (the 172-MOS cdac of 2026-12-20)
+
+| Corner | break-before-make (>= 1 ns) | trial error after 450 ns (<= 5 uV) | lowest top plate (>= -0.3 V) |
+|---|---|---|---|
+| ss_hot | 8.97 ns | 0.146 uV | -0.227 V |
+| ff_cold | 4.10 ns | 0.054 uV | -0.195 V |
+| ff_hot_lowv | 7.19 ns | 0.107 uV | -0.205 V |
+| ss_cold_highv | 4.74 ns | 0.227 uV | -0.230 V |
+| ss_bcs | 6.40 ns | 0.091 uV | -0.192 V |
+| ff_wcs | 5.90 ns | 0.124 uV | -0.237 V |
+
+All met.
