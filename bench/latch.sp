@@ -1,5 +1,6 @@
 * latch: StrongARM + SR latch: decision time for 10 uV, sign, reset current, energy per decision
-* Logic as ideal sources (no sar_ctrl). Inputs alternate -10 uV / +10 uV (differential) at CM 0.4 V so
+* Logic as ideal sources (no sar_ctrl). Inputs alternate -10 uV / +10 uV (differential) at the CM of the
+* preamp's storage nodes (VB, PTAT: 0.27 / 0.32 / 0.34 V at slow / typ / fast) plus 30 mV, so
 * every evaluation must flip the held outputs (this also catches hysteresis either way):
 * CLK rises at 0.1, 1.1, 2.1, 3.1 us; the input is -10 uV, +10 uV, -10 uV, +10 uV there.
 
@@ -9,7 +10,6 @@
 .options method=gear
 
 * ---- Parameters
-.param vcm = 0.4        $ the preamp's output common mode at 27 C (0.31-0.48 V over T)
 .param vdm = 10u        $ 10 uV differential at the latch input: DR-9's decision level
 .param tper = 1u        $ 1 MHz clock
 .param tedge = 50p      $ ideal logic edges
@@ -18,10 +18,12 @@
 VDD vddd 0 {vdd}
 VCLK clk 0 PULSE(0 {vdd} 0.1u {tedge} {tedge} 0.5u {tper})
 * the sign changes at 0.86, 1.86 and 2.86 us, during reset (CLK = 0)
-VINP inp 0 PWL(0 {vcm-vdm/2} 0.85u {vcm-vdm/2} 0.86u {vcm+vdm/2} 1.85u {vcm+vdm/2} 1.86u {vcm-vdm/2}
-+ 2.85u {vcm-vdm/2} 2.86u {vcm+vdm/2})
-VINN inn 0 PWL(0 {vcm+vdm/2} 0.85u {vcm+vdm/2} 0.86u {vcm-vdm/2} 1.85u {vcm-vdm/2} 1.86u {vcm+vdm/2}
-+ 2.85u {vcm+vdm/2} 2.86u {vcm-vdm/2})
+* the input CM: VB (the preamp's storage level, PTAT, 0.316 V at 27 C) + 30 mV; the latch is slower at a higher CM
+BCM cm 0 v = 0.316*(temper+273.15)/300.15 + 0.03
+VINP inp cm PWL(0 {-vdm/2} 0.85u {-vdm/2} 0.86u {vdm/2} 1.85u {vdm/2} 1.86u {-vdm/2}
++ 2.85u {-vdm/2} 2.86u {vdm/2})
+VINN inn cm PWL(0 {vdm/2} 0.85u {vdm/2} 0.86u {-vdm/2} 1.85u {-vdm/2} 1.86u {vdm/2}
++ 2.85u {vdm/2} 2.86u {-vdm/2})
 
 * ---- DUT
 x1 vddd 0 inp inn clk outp outn latch

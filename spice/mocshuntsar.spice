@@ -38,8 +38,9 @@ xcdn VREFN VSS cap_cmim w=51.6e-6 l=51.6e-6 m=1
 xdac INP INN VREFP VREFN TOPP TOPN SMP_T SMP_B
 + BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VDDD_DAC VSS cdac
-* preamplifier (gain about 12) and StrongARM latch: CMP = 1 when TOPP > TOPN
-xpre VDDA_PRE VSS TOPP TOPN OUTP OUTN IB_PRE preamp
+* preamplifier (gain about 9, its offset stored on series caps while SMP_T = 1) and StrongARM latch:
+* CMP = 1 when TOPP > TOPN
+xpre VDDA_PRE VSS TOPP TOPN OUTP OUTN IB_PRE SMP_T preamp
 xlat VDDD_LAT VSS OUTP OUTN LATCH CMP CMPB latch
 .ends mocshuntsar_analog
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {latch: StrongARM comparator, PMOS input pair on VDDD, reset (all internal nodes to VSS) while CLK = 0,} 0 -900 0 0 0.25 0.25 {}
 T {evaluate while CLK = 1; NAND SR latch holds OUTP/OUTN through reset. OUTP = 1 when INP > INN.} 0 -870 0 0 0.25 0.25 {}
-T {No static current in reset: the tail is off and every internal node is at VSS.} 0 -840 0 0 0.25 0.25 {}
+T {No static current in reset: the tail is off and every internal node is at VSS. Inputs: the preamp's storage nodes at VB (0.27-0.34 V).} 0 -840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MC1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 0 {name=l1 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=CLK}
@@ -19,18 +19,18 @@ C {lab_pin.sym} -20 -600 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 -570 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -600 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {CLK inverter NMOS} 60 -610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=MT l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -420 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 -450 0 0 {name=l10 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 20 -480 0 0 {name=l11 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 20 -450 0 0 {name=l12 sig_type=std_logic lab=VDDD}
-T {tail: a switch, on during evaluation; 8u short so the pair sees nearly VDDD at 1.08 V} 60 -460 0 0 0.15 0.15 {}
+T {tail: a weak switch (4u/1u, gate at VSS in evaluation): 14-42 uA, so the pair integrates in weak inversion for 15-50 ns (noise over 1/(2 T_int)); it needs only 0.1-0.2 V, as the inputs sit at VB = 0.27-0.34 V} 60 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M1 l=0.5u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -270 0 0 {name=l13 sig_type=std_logic lab=X1}
 C {lab_pin.sym} -220 -300 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -180 -330 0 0 {name=l15 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -180 -300 0 0 {name=l16 sig_type=std_logic lab=VDDD}
-T {input pair 32u/0.5u: 0.6 mV sigma for the pair (a 16u/0.5u pair measured 0.85 mV); wide for gm/Id, so the gain before the cross-coupled pairs act is larger; Vsg about 0.6 V at slow} -140 -310 0 0 0.15 0.15 {}
+T {input pair 32u/0.5u: 0.6 mV sigma for the pair (a 16u/0.5u pair measured 0.85 mV); wide, so with the weak tail it works in weak inversion (gm/Id about 20): the least noise for the integrating capacitance} -140 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M2 l=0.5u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -270 0 0 {name=l17 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 180 -300 0 0 {name=l18 sig_type=std_logic lab=INN}
@@ -61,13 +61,13 @@ C {lab_pin.sym} 180 0 0 0 {name=l34 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 220 30 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {cross-coupled NMOS, matched to M5} 260 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -300 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -300 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -330 0 0 {name=l37 sig_type=std_logic lab=X1}
 C {lab_pin.sym} -620 -300 0 0 {name=l38 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} -580 -270 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 -300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {reset X1 to VSS while CLK = 0 (0.5u: nodes of ~20 fF in < 1 ns)} -540 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset X1 to VSS while CLK = 0 (1u: 0.75 pF in a few ns)} -540 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l41 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 580 -300 0 0 {name=l42 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 620 -270 0 0 {name=l43 sig_type=std_logic lab=VSS}
@@ -216,3 +216,11 @@ C {ipin.sym} -1000 -580 0 0 {name=p4 lab=INN}
 C {ipin.sym} -1000 -540 0 0 {name=p5 lab=CLK}
 C {opin.sym} -1000 -500 0 0 {name=p6 lab=OUTP}
 C {opin.sym} -1000 -460 0 0 {name=p7 lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=CX1 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {lab_pin.sym} -400 -230 0 0 {name=l201 sig_type=std_logic lab=X1}
+C {lab_pin.sym} -400 -170 0 0 {name=l202 sig_type=std_logic lab=VSS}
+T {CX1: 0.73 pF MIM on the integrating node: the pair's noise is averaged over T_int = C V / I; v_n^2 ~ 2q (n UT)^2 / (C V), about 50-70 uV at the latch input at 85 C (8 uV through the preamp); 10 uV decided in 50 ns at slow} -360 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CX2 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -230 0 0 {name=l203 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 400 -170 0 0 {name=l204 sig_type=std_logic lab=VSS}
+T {CX2: matched to CX1 (MIM mismatch 0.05%: 30 uV at the latch input)} 440 -210 0 0 0.15 0.15 {}

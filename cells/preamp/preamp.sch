@@ -4,54 +4,106 @@ K {}
 V {}
 S {}
 E {}
-T {preamp: resistively loaded hv PMOS pair, PTAT tail, rppd loads to VSS, MIM band limit. OUTP - OUTN = +A (INP - INN).} -600 -800 0 0 0.3 0.3 {}
-T {Design: output CM = (I/2) R = 0.40 V at 27 C (PTAT); A = gm R = 0.40 V x gm/Id = 9.3 (pair at gm/Id ~23); tau = R C = 44.6 ns.} -600 -760 0 0 0.2 0.2 {}
-T {Noise sqrt(2kT/C (1 + gamma A))/A = 24.9 uV (gamma ~0.84); sigma(Vos) 0.36 mV (200-sample run; L = 1u keeps the 3 nm dL term small); 29.6 uA.} -600 -730 0 0 0.2 0.2 {}
-T {IBIAS = 0: the diode MB pulls IBIAS to VDDA, tail off, outputs to VSS through the loads: nothing floats.} -600 -700 0 0 0.2 0.2 {}
-C {iopin.sym} -560 -650 0 0 {name=p_VDDA lab=VDDA}
-C {iopin.sym} -560 -620 0 0 {name=p_VSS lab=VSS}
-C {ipin.sym} -560 -590 0 0 {name=p_INP lab=INP}
-C {ipin.sym} -560 -560 0 0 {name=p_INN lab=INN}
-C {opin.sym} -560 -530 0 0 {name=p_OUTP lab=OUTP}
-C {opin.sym} -560 -500 0 0 {name=p_OUTN lab=OUTN}
-C {iopin.sym} -560 -470 0 0 {name=p_IBIAS lab=IBIAS}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -300 0 0 {name=MB l=3u w=5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -330 0 0 {name=l1 lab=VDDA}
-C {lab_pin.sym} -320 -300 0 0 {name=l2 lab=IBIAS}
-C {lab_pin.sym} -280 -270 0 0 {name=l3 lab=IBIAS}
-C {lab_pin.sym} -280 -300 0 0 {name=l4 lab=VDDA}
-T {MB: diode for the 5 uA sunk from IBIAS; 10 fingers of 0.5u/3u, Vov ~0.5 V so the 4.8x copy is not T-dependent} -260 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MT l=3u w=24.5u ng=49 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -330 0 0 {name=l5 lab=VDDA}
-C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=IBIAS}
-C {lab_pin.sym} 220 -270 0 0 {name=l7 lab=TAIL}
-C {lab_pin.sym} 220 -300 0 0 {name=l8 lab=VDDA}
-T {MT: tail 24.5 uA = 4.9 x MB (49 equal fingers): 12.25 uA a side sets CM 0.4 V with 32.6 k; total 29.5 uA} 240 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=1200u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=TAIL}
-C {lab_pin.sym} -20 0 0 0 {name=l10 lab=INP}
-C {lab_pin.sym} 20 30 0 0 {name=l11 lab=OUTN}
-C {lab_pin.sym} 20 0 0 0 {name=l12 lab=TAIL}
-T {M1: INP device; WL 1200 um2 -> sigma dVth 0.18 mV (4.5 mV.um), L=1u: dL mismatch small; W/L 1200 puts 12 uA in weak inversion (gm/Id ~23); bulk on TAIL} 40 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=M2 l=1u w=1200u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=l13 lab=TAIL}
-C {lab_pin.sym} 480 0 0 0 {name=l14 lab=INN}
-C {lab_pin.sym} 520 30 0 0 {name=l15 lab=OUTP}
-C {lab_pin.sym} 520 0 0 0 {name=l16 lab=TAIL}
-T {M2: INN device, matched to M1 (own instance); OUTP at its drain} 540 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=R1 w=2u l=251u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 270 0 0 {name=l17 lab=OUTN}
-C {lab_pin.sym} 20 330 0 0 {name=l18 lab=VSS}
-T {R1: load 32.6 k: 0.4 V / 12.25 uA; rppd for its small TC (gain gm R stays flat with a PTAT tail); w=2u for matching (0.07%)} 60 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=R2 w=2u l=251u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 270 0 0 {name=l19 lab=OUTP}
-C {lab_pin.sym} 520 330 0 0 {name=l20 lab=VSS}
-T {R2: load, matched to R1} 560 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 20 600 0 0 {name=C1 model=cap_cmim w=25.4u l=25.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l21 lab=OUTN}
-C {lab_pin.sym} 20 630 0 0 {name=l22 lab=VSS}
-T {C1: band limit: 0.97 pF MIM + ~0.4 pF pair drain -> tau = R C = 44.6 ns (3 uV input-referred after 450 ns) and the kT/C noise} 60 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 600 0 0 {name=C2 model=cap_cmim w=25.4u l=25.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=l23 lab=OUTP}
-C {lab_pin.sym} 520 630 0 0 {name=l24 lab=VSS}
-T {C2: band limit, matched to C1} 560 580 0 0 0.15 0.15 {}
+T {preamp: hv PMOS pair (wells at VDDA), PTAT tail, rppd loads to VSS, MIM band limit, and output offset storage on series caps. OUTP - OUTN = +A (INP - INN) - (stored).} -600 -1000 0 0 0.3 0.3 {}
+T {While AZ (= SMP_T, both inputs at VSS) is 1, OUTP and OUTN are pulled through S1/S2 and 250 k to VB, a replica of the output CM: CS1/CS2 store the pair offset A Vos.} -600 -960 0 0 0.2 0.2 {}
+T {The stored difference carries over from conversion to conversion (the floating nodes keep their charge), so the 250 k / 6 pF (1.5 us) only averages it; the wake time (SMP_T = 1 for 8 clocks) sets it first.} -600 -930 0 0 0.2 0.2 {}
+T {Sizes from private decks (build/x, fast 85 C): A = 8.1-9.5; tau 32-46 ns; input C 0.09-0.31 pF a side; noise 24.5 uV (decision) and 7 uV (stored sample) at the input; 44 uA with the 5 uA bias leg.} -600 -900 0 0 0.2 0.2 {}
+T {IBIAS = 0 (PD): the diode MB pulls IBIAS to VDDA, tail and VB off, outputs to VSS through the loads; SMP_T is 1 in PD, so the switches hold OUTP/OUTN at VB = 0: nothing floats.} -600 -870 0 0 0.2 0.2 {}
+C {iopin.sym} -560 -820 0 0 {name=p_VDDA lab=VDDA}
+C {iopin.sym} -560 -790 0 0 {name=p_VSS lab=VSS}
+C {ipin.sym} -560 -760 0 0 {name=p_INP lab=INP}
+C {ipin.sym} -560 -730 0 0 {name=p_INN lab=INN}
+C {opin.sym} -560 -700 0 0 {name=p_OUTP lab=OUTP}
+C {opin.sym} -560 -670 0 0 {name=p_OUTN lab=OUTN}
+C {iopin.sym} -560 -640 0 0 {name=p_IBIAS lab=IBIAS}
+C {ipin.sym} -560 -610 0 0 {name=p_AZ lab=AZ}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -400 0 0 {name=MB l=3u w=5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -430 0 0 {name=l1 lab=VDDA}
+C {lab_pin.sym} -280 -370 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} -320 -400 0 0 {name=l3 lab=IBIAS}
+C {lab_pin.sym} -280 -400 0 0 {name=l4 lab=VDDA}
+T {MB: diode for the 5 uA sunk from IBIAS; 10 fingers of 0.5u/3u, Vov about 0.5 V so the copies are not T-dependent} -260 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=MT l=3u w=38u ng=76 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 0 {name=l5 lab=VDDA}
+C {lab_pin.sym} 220 -370 0 0 {name=l6 lab=TAIL}
+C {lab_pin.sym} 180 -400 0 0 {name=l7 lab=IBIAS}
+C {lab_pin.sym} 220 -400 0 0 {name=l8 lab=VDDA}
+T {MT: tail 38 uA = 7.6 x MB (76 equal fingers): 19 uA a side. The noise row wants current: input noise power goes as 1/(I tau), tau is capped by preamp_settle} 240 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -400 0 0 {name=MV l=3u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -430 0 0 {name=l9 lab=VDDA}
+C {lab_pin.sym} 720 -370 0 0 {name=l10 lab=VB}
+C {lab_pin.sym} 680 -400 0 0 {name=l11 lab=IBIAS}
+C {lab_pin.sym} 720 -400 0 0 {name=l12 lab=VDDA}
+T {MV: 1 uA (2 fingers) into RV: VB, the storage reset level} 740 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=RV w=0.5u l=620u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -230 0 0 {name=l13 lab=VB}
+C {lab_pin.sym} 700 -170 0 0 {name=l14 lab=VSS}
+T {RV: 0.32 V at 27 C with the PTAT 1 uA, rppd (small TC) so VB is PTAT: 0.27 V at slow, 0.34 V at fast. VB is the latch input CM: low at cold (VDDD 1.08 V, high Vth) keeps the decision fast} 740 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=CV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -230 0 0 {name=l15 lab=VB}
+C {lab_pin.sym} 1000 -170 0 0 {name=l16 lab=VSS}
+T {CV: 1 pF, holds VB while the switches share charge at the SMP_T edges} 1040 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=400u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=TAIL}
+C {lab_pin.sym} 20 30 0 0 {name=l18 lab=ON}
+C {lab_pin.sym} -20 0 0 0 {name=l19 lab=INP}
+C {lab_pin.sym} 20 0 0 0 {name=l20 lab=VDDA}
+T {M1: INP device, 400/0.5 um, wells at VDDA: the body effect lifts Vsg to 1.2-1.3 V, so the pair stays saturated (Vsd >= 0.8 V) with its inputs at VSS while the offset is stored, and gm/Id is 22 at 19 uA. WL 200 um2 (0.3 pF a side with neutralisation): offset is stored, not sized away} 40 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=M2 l=0.5u w=400u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 0 {name=l21 lab=TAIL}
+C {lab_pin.sym} 520 30 0 0 {name=l22 lab=OP}
+C {lab_pin.sym} 480 0 0 0 {name=l23 lab=INN}
+C {lab_pin.sym} 520 0 0 0 {name=l24 lab=VDDA}
+T {M2: INN device, matched to M1 (own instance); OP at its drain} 540 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CN1 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=l25 lab=INP}
+C {lab_pin.sym} 0 230 0 0 {name=l26 lab=OP}
+T {CN1: neutralises the Miller part of M1: 0.11 pF (= Cgd of M1) from INP to the opposite drain; without it Cgd (1 + A) adds about 1.1 pF a side} 40 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CN2 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 170 0 0 {name=l27 lab=INN}
+C {lab_pin.sym} 500 230 0 0 {name=l28 lab=ON}
+T {CN2: neutralises M2, matched to CN1} 540 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=2u l=162u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 0 {name=l29 lab=ON}
+C {lab_pin.sym} 0 430 0 0 {name=l30 lab=VSS}
+T {R1: load 20 k: 0.40 V / 19 uA at 27 C (PTAT CM); rppd for its small TC (A = gm R flat with a PTAT tail)} 40 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=R2 w=2u l=162u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 370 0 0 {name=l31 lab=OP}
+C {lab_pin.sym} 500 430 0 0 {name=l32 lab=VSS}
+T {R2: load, matched to R1} 540 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l33 lab=ON}
+C {lab_pin.sym} 0 630 0 0 {name=l34 lab=VSS}
+T {C1: band limit 1.66 pF MIM + the pair drain, CN and CS in series with the latch: tau 38 ns typ, 46 ns slow (preamp_settle: 5 uV after 450 ns)} 40 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=C2 model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 570 0 0 {name=l35 lab=OP}
+C {lab_pin.sym} 500 630 0 0 {name=l36 lab=VSS}
+T {C2: band limit, matched to C1} 540 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CS1 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l37 lab=ON}
+C {lab_pin.sym} 0 830 0 0 {name=l38 lab=OUTN}
+T {CS1: storage 6 pF: its kT/C (about 5 uV at the input) and the leakage of the floating node during a full swing (4 uV at fast 85 C) set it; k = CS/(CS + latch input) = 0.99} 40 780 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=CS2 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 770 0 0 {name=l39 lab=OP}
+C {lab_pin.sym} 500 830 0 0 {name=l40 lab=OUTP}
+T {CS2: storage, matched to CS1} 540 780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=S1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l41 lab=OUTN}
+C {lab_pin.sym} 20 1030 0 0 {name=l42 lab=SN}
+C {lab_pin.sym} -20 1000 0 0 {name=l43 lab=AZ}
+C {lab_pin.sym} 20 1000 0 0 {name=l44 lab=VSS}
+T {S1: hv NMOS switch: OUTN swings to within 0.1 V of VSS on a full step, where an lv switch leaked mV in 1 us at fast 85 C; 1.08 V on its gate is enough with 250 k in series} 40 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=S2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 970 0 0 {name=l45 lab=OUTP}
+C {lab_pin.sym} 520 1030 0 0 {name=l46 lab=SP}
+C {lab_pin.sym} 480 1000 0 0 {name=l47 lab=AZ}
+C {lab_pin.sym} 520 1000 0 0 {name=l48 lab=VSS}
+T {S2: matched to S1} 540 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=RS1 w=0.5u l=85u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l49 lab=SN}
+C {lab_pin.sym} 0 1230 0 0 {name=l50 lab=VB}
+T {RS1: 250 k: with CS, tau 1.5 us, so the stored sample is the preamp noise averaged (not its full band); kT/C of CS is what is left} 40 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 500 1200 0 0 {name=RS2 w=0.5u l=85u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 1170 0 0 {name=l51 lab=SP}
+C {lab_pin.sym} 500 1230 0 0 {name=l52 lab=VB}
+T {RS2: matched to RS1} 540 1180 0 0 0.15 0.15 {}

@@ -32,5 +32,8 @@ T {OUTN} 75 34 0 1 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=IBIAS dir=inout}
 L 4 80 60 100 60 {}
 T {IBIAS} 75 54 0 1 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=AZ dir=in}
+L 4 -100 60 -80 60 {}
+T {AZ} -75 54 0 0 0.2 0.2 {}
 T {@symname} -70 -100 0 0 0.25 0.25 {}
 T {@name} 40 -100 0 0 0.2 0.2 {}

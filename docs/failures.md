@@ -112,3 +112,47 @@ on the dates of the entries, unless an entry says a private deck).
 10. typ (logic as cells) did not finish in 40 minutes for 37 us. Cause: the kit cells' fast edges and
    a 2 ns print step (ngspice's largest internal step). Fix: the first code is already a settled one
    (the wake bench shows it), so typ stops after it (23 us), with a 10 ns print step.
+
+## Comparator front end: preamp with offset storage, weak-tail latch (2026-12-20)
+Figures from private decks under build/x and build/mm (not committed) unless an entry names a
+`signoff sim` run.
+1. The noise row missed: 86 / 100 / 118 uV (slow / typ / fast, 85 C). Cause: the 1200/1 um pair added
+   4.2 pF to each 4.6 pF top plate (alpha 0.52), and the latch integrated for 0.5 ns (223-313 uV at its
+   input). Fix: the preamp's offset is stored on series caps while SMP_T = 1 (so the pair is sized for
+   noise and capacitance, not offset: 400/0.5 um, 0.09-0.31 pF a side), and the latch integrates on
+   0.73 pF per node behind a weak tail. `signoff sim ... noise --corner fast`: 58.2 uV, alpha 0.93.
+2. With the wells at the tail, the pair ran out of Vsd with its inputs at VSS (the storage state):
+   0.05 V at fast, 85 C, against a 0.43 V output CM. Fix: wells at VDDA; the body effect lifts Vsg to
+   1.2-1.3 V (Vsd >= 0.8 V at input CM 0) and gm/Id rises from 22 to 24. The kit's mismatch model has
+   no body-factor term, so a CM-dependent offset from it is not simulated (a judgement: a few percent of
+   sigma(Vos) for the 0.5 V CM shift between storage and conversion).
+3. A cascode (gate at VSS) to remove the Miller capacitance left 177 uV after a full step at fast: the
+   full tail current through one load lifts the output to 0.87 V, above the cascode's source (its Vsg,
+   about 0.5 V), and the recovery was slow. Fix: no cascode; cross-coupled 0.11 pF MIM caps from each
+   input to the opposite drain cancel Cgd (1 + A).
+4. A fast storage (the switch alone) keeps a second full-band sample of the preamp's noise: the
+   preamp term grows by sqrt(2). Fix: 250 k (rhigh) in series with each switch, 1.5 us with the 6 pF
+   caps. The storage nodes float between storage phases and keep their charge, so the stored difference
+   carries over from conversion to conversion and the slow RC only averages it (8 clocks of SMP_T = 1
+   after PD release set it first). Stored sample 7.0 uV at fast (bench noise, stored_uv).
+5. The stored-sample noise first read 40 uV. Cause: the deck's E source added k (OP - ON) to
+   OUTP - OUTN instead of subtracting it. Fix: the controlling nodes swapped; 7-11 uV after.
+6. After a full step the storage nodes drifted by mV at fast, 85 C (settle error 158-1289 uV). Cause:
+   OUTN swings to about VB - 0.43 V = -0.06 V, where the lv NMOS switch (gate at VSS) conducts
+   subthreshold. Fix: hv NMOS switches (VDDD on the gate is enough with 250 k in series).
+7. Open: what is left of that drift comes from the latch held in reset, whose TAIL floats and follows
+   the lower input slowly (leakage against subthreshold current), coupling unequally into the two
+   storage nodes: 4-5 uV after a full step at fast with 6 pF (2.3 uV with a plain 80 fF load; 1.3 uV
+   with 6 pF). Tried and worse: TAIL pulled to VSS in reset (2.8 mV: gate current of the thin-oxide pair
+   with 1 V across it), an hv pair (26 uV and 118 ns at slow), the pair's wells at TAIL (1.5 mV), a 20 um
+   pair (105 uV). `signoff sim ... preamp --corner fast`: settle_err_uv 4.998 against 5: met, at the
+   limit.
+8. The weak-tail latch decided 10 uV in 60 ns at slow with its inputs at 0.34 V but 244 ns at 0.50 V
+   (VDDD 1.08 V, -40 C: the tail has VDDD - CM - Vsg left). A first VB from rhigh rose to 0.50 V at
+   slow (rhigh's TC and the wcs corner). Fix: VB = a PTAT 1 uA in rppd, 0.27 / 0.32 / 0.34 V at slow /
+   typ / fast; the latch bench now runs at VB + 30 mV (45 ns at slow).
+9. The noise bench's T_int never came with the 0.73 pF integrating caps: O1 (the losing side) no
+   longer reaches 0.3 V before regeneration. Fix: T_int from the winner, O2 (the earlier crossing: the
+   larger noise).
+10. The preamp bench's operating point failed at slow with the storage nodes floating (AZ = 0).
+   Fix: `.options rshunt=1e12` in the preamp and noise benches (6 s on 6 pF: no effect at 1 kHz and up).
