@@ -16,7 +16,7 @@ simulations showed better (below).
                     │   start-up, 1:4)          1 : 8, TC corr.)                    │
                     │     │IB_BUF x2, IB_PRE                                        ▼
     INP ─────────────────────────────────────────────► cdac (bottom-plate, 2 x 1024 units of 4.5 fF)
-    INN ─────────────────────────────────────────────►  TOPP,TOPN ──► preamp (hv PMOS pair, R loads)
+    INN ─────────────────────────────────────────────►  TOPP,TOPN ──► preamp (hv PMOS pair, R loads, offset stored on series caps)
                                                                           │ OUTP,OUTN (CM 0.4 V)
                                                        latch (StrongARM, PMOS input, VDDD) ◄─┘
                                                           │ CMP
@@ -60,7 +60,7 @@ row at every corner and over the mismatch samples; its table is build/signoff/mo
 | Offset before trim, 10 samples (<= 2 mV) | offset.offset_uv | worst 1230 uV (sample 10; 150-1230 uV) | | | offset, typ samples 1-10 |
 | Offset after the 27 C zero reading (<= 400 uV) | offset.offset_shift_uv | 0 uV | 20 uV | 0 uV | offset, CM 0 and 0.2 V |
 | Offset after the zero reading, 10 samples (<= 400 uV) | offset.offset_shift_uv | worst **420 uV (missed, sample 6)**; the other nine 80-180 uV | | | offset, typ samples 1-10 |
-| Input-referred noise at 85 C (<= 70 uV, estimate) | noise.noise_uv | **99.6 uV (missed)** | **85.9 uV (missed)** | **118.1 uV (missed)** | noise (kT/C 64 / 60 / 69 uV; alpha 0.52 / 0.55 / 0.50) |
+| Input-referred noise at 85 C (<= 70 uV, estimate) | noise.noise_uv | 53.6 uV | 49.8 uV | 58.2 uV | `signoff sim ... noise --corner C`, 2026-12-20, cdac of 2026-12-19 (kT/C 47.4 / 44.6 / 50.6 uV; alpha 0.96 / 0.99 / 0.93; comparator 24.1 / 22.0 / 26.7 uV at TOPP). Unjudged (FR-9): the two reference buffers add 64.8 uV at full scale |
 | Wake-up from PD release (<= 25 us) | wake.wake_us | 21.5 us | 21.5 us | 21.5 us | wake (RTL in d_cosim) |
 | Power-down current, fast 85 C (<= 2 uA) | pd.pd_current_ua | 0.031 uA (27 C, not judged; `signoff sim ... pd --corner typ`) | | 1.56 uA (logic cells 1.29, cdac 0.22, latch 0.05; VDDA 1.9 nA) | pd, logic as cells |
 | Every collector below 1.5 V at VDDA 3.6 V | collector.vc_max_v | 0.878 V | 1.014 V | 0.742 V | collector |
@@ -74,14 +74,17 @@ Blocks (own rows and budgets of the plan):
 | core: VREF at 27 C | 48.90 mV | 49.37 mV | 48.24 mV | core |
 | core: residue against the shunt's law at -40 / 85 C (+-0.2%) | -0.003 / +0.005% | -0.029 / +0.021% | +0.008 / +0.005% | core |
 | core: loop current | 2.52 uA | 2.14 uA | 3.05 uA | core |
-| latch: decides 10 uV (<= 100 ns) | 4.7 ns | 9.3 ns | 3.7 ns | latch |
+| latch: decides 10 uV (<= 100 ns), inputs at VB + 30 mV | 29.2 ns | 45.4 ns | 21.0 ns | latch (2026-12-20) |
 | cdac: break-before-make | 4.95 ns | 4.99 ns | 5.05 ns | cdac |
 | cdac: C_side | 4.61 pF | 5.04 pF | 4.18 pF | cdac |
 | ref_buf: A0, gm, current | 99.6 dB, 135 uS, 18.4 uA | 101.8 dB, 135 uS, 14.2 uA | 97.3 dB, 134 uS, 22.0 uA | refbuf |
 | ref_buf: error 450 ns after a 10 mV kick on 4 pF (+-5 uV) | -1.2 uV | -1.4 uV | -1.2 uV | refbuf |
-| preamp: gain, output CM, tau | 9.3, 0.40 V, 44.6 ns | 10.2, 0.34 V, 51.8 ns | 8.4, 0.43 V, 37.9 ns | preamp |
-| preamp: error 450 ns after a full step (+-5 uV) | 3.0 uV | **10.5 uV (missed)** | 0.6 uV | preamp |
-| preamp: smallest input-pair Vsd at input CM 0.3 V | 0.47 V | 0.66 V | 0.30 V | preamp |
+| preamp: gain to the storage nodes, VB (latch CM), loads' CM, tau | 8.70, 0.316 V, 0.399 V, 37.7 ns | 9.17, 0.268 V, 0.337 V, 45.0 ns | 8.08, 0.344 V, 0.434 V, 31.1 ns | preamp (2026-12-20) |
+| preamp: error 450 ns after a full step (+-5 uV) | 0.80 uV | 2.87 uV | 4.998 uV (met, at the limit: docs/failures.md, front end 7) | preamp |
+| preamp: smallest input-pair Vsd at input CM 0 (storage) and 0.3 V | 0.87 V | 0.97 V | 0.80 V | preamp |
+| preamp: input capacitance a side; VDDA current | 0.20 pF; 44.1 uA | 0.09 pF; 34.2 uA | 0.31 pF; 52.6 uA | preamp |
+| preamp: noise at a decision; stored sample (input-referred, at the bench's temperature) | 20.7 uV; 5.7 uV | 17.2 uV; 4.5 uV | 24.5 uV; 7.0 uV | preamp |
+| front end sigma(Vos) with the offset stored (preamp + latch, 40 fixed-seed samples, typ) | 114 uV (preamp residual 80 uV, latch 805 uV / 8.7 = 93 uV; the pair alone 1.87 mV) | | | private deck build/mm/fe_mm.sp |
 
 Every figure of the first table is from the whole `signoff run` of `.ci/run` on a clean clone of this
 project (2026-12-19, 84 minutes on 8 cores; its verdict was FAIL only because three block rows lacked
@@ -115,9 +118,12 @@ three corners after that run). Rows that miss are on signoff/pending with their 
   cdac connects a reference only after its input switch is open (second review, case 2).
 - **The d_cosim logic** is the same RTL; BN (= ~BP) is made in the top level for the cosimulation
   only, because ngspice's Verilator shim reads at most 32 bits of a vector (docs/failures.md).
-- **The preamplifier's gain is 9.2, not 12**: an hv PMOS pair reaches gm/ID of about 23 at a usable
-  size. Its 1200/1 um pair (set by sigma(Vos) <= 0.4 mV) adds about 4.2 pF to each top plate, so alpha
-  is 0.52, not 0.9 (bench `noise`): the noise row misses (signoff/pending).
+- **The preamplifier stores its offset** on 6 pF series caps while SMP_T = 1 (its inputs both at VSS),
+  so its pair is sized for noise and capacitance (400/0.5 um, wells at VDDA, Miller neutralised: 0.1-0.3
+  pF a side; alpha 0.93-0.99) and not for offset; the latch's inputs sit at VB (PTAT, 0.27-0.34 V).
+  Gain 8.1-9.5, not 12; 44 uA at typ, not 30 (the noise row: input noise power goes as 1/(I tau), and
+  tau is capped by the settling row). The first cut's 1200/1 um pair (sized for sigma(Vos) <= 0.4 mV
+  without storage) added 4.2 pF to each top plate: alpha 0.52 and 86-118 uV of noise.
 - **Benches start from zero** with the supplies ramped in 1 us and PD = 1 through the ramp: the
   self-biased loop has no unique operating point, and with every npn13G2 at zero current the operating
   point failed.
