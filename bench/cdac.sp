@@ -74,7 +74,8 @@ x1 vinp vinn vrefp vrefn topp topn smpt smpb bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1
 *              switches' gates GH9 (MSB: P to VREFP, N to VREFN) and GL8 (bit 8: P to VREFN, N to VREFP),
 *              which both switch at both edges in this bench's codes: at 1.5 us from IN_EN falling through
 *              20 % of VDDD to the first of GH9 / GL8 falling through 80 % (a PMOS gate at 80 % of VDDD is
-*              above every reference: off); at 5.5 us from the last of GH9 / GL8 rising through 80 % to IN_EN
+*              above every reference: off); at the 5.0 / 5.5 us edges from the last of GH9 / GL8 rising
+*              through 80 % (the references now open with SMP_T, half a clock before SMP_B rises) to IN_EN
 *              rising through 20 %
 * vtop_min_v   the lowest of TOPP and TOPN from 5.4 to 6.0 us (SMP_B rising, FR-8)
 * pn_gap_ns    P/N overlap inside bit 8 (BP8 up at 2.5 us, down at 3.5 us): the time the gate turning on
@@ -111,8 +112,8 @@ let v80 = 0.8 * vddv
 meas tran t_in_off when v(x1.in_en)=$&v20 fall=1 from=1.4u
 meas tran t_ron_h when v(x1.gh9)=$&v80 fall=1 from=1.4u
 meas tran t_ron_l when v(x1.gl8)=$&v80 fall=1 from=1.4u
-meas tran t_roff_h when v(x1.gh9)=$&v80 rise=1 from=5.4u
-meas tran t_roff_l when v(x1.gl8)=$&v80 rise=1 from=5.4u
+meas tran t_roff_h when v(x1.gh9)=$&v80 rise=1 from=4.9u
+meas tran t_roff_l when v(x1.gl8)=$&v80 rise=1 from=4.9u
 meas tran t_in_on when v(x1.in_en)=$&v20 rise=1 from=5.4u
 meas tran t_in_on80 when v(x1.in_en)=$&v80 rise=1 from=5.4u
 meas tran vtp_min min v(topp) from=5.4u to=6.0u
