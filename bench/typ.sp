@@ -10,7 +10,10 @@
 .include build/logic/sar_ctrl.spice
 
 * ---- Options ----
-.option method=gear reltol=1e-4
+* gmin 1e-11 (default 1e-12): with the drawn core's extraction and Q1's emitter resistor, the run
+* stopped at 0.37 us of the supply ramp ('timestep too small' in Q1, at zero current: tool notes,
+* self-heating); 10 pS across the junctions is nothing against this bench's figures (a code, the power)
+.option method=gear reltol=1e-4 gmin=1e-11
 
 * ---- Parameters ----
 * 1 us clock: one conversion is 12 cycles (83.3 kS/s)

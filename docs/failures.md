@@ -187,3 +187,29 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    larger noise).
 10. The preamp bench's operating point failed at slow with the storage nodes floating (AZ = 0).
    Fix: `.options rshunt=1e12` in the preamp and noise benches (6 s on 6 pF: no effect at 1 kHz and up).
+
+## Reference core, benches and the whole macro (2026-12-20)
+1. FR-4: VREF = 48.9 mV clipped +4 A at -2.85 sigma of the npn13G2 mismatch. Cause: the TC correction
+   only subtracted (11.6% of dVBE). Fix: RA (rhigh, 5%) in Q1's emitter adds and RC (rppd, 8%) in the
+   eight's emitter subtracts; with the loop resistor in equal rppd/rhigh halves both take the same
+   slope off dVBE and the rhigh/rppd corner ratio drops out to first order. VREF 53.7 mV, residue within
+   +-0.04% at three corners and six crossings (`signoff sim ... core`).
+2. A run killed by the build: the drift bench stopped with exit code -11 when `make logic` rewrote
+   build/logic/sar_ctrl_cosim.so under it. Not a design failure: never rebuild build/ while runs use it.
+3. The wake bench called VREF unsettled at typ (2.9 LSB off at the first MSB decision). Cause: its
+   "settled" VREF was the mean over a conversion, which the trial kicks pull 0.5% below the undisturbed
+   value. Fix: the settled VREF is read at the last conversion's MSB decision, the same phase as the
+   first's: -0.002 LSB at typ.
+4. After the first conversion, VREF was 10% off at every MSB decision at slow (wake: settled code 33 LSB
+   from the ideal; VREFP and VREFN fell 190 mV when SMP_T rose and took over 2 us to recover). Cause:
+   SMP_T rises half a clock before SMP_B, and the bottom plates were still on the references while the
+   top plates (at about 0.64 V) were pulled to VSS: 4.5 pC a side from the 4 pF decoupling, then the
+   buffers slewed. Fix: REF_EN = NOR(SMP_T, SMP_B, SMP_BD) in cdac: the bottoms float while the tops
+   reset. Wake at slow: -0.9 LSB; the top-plate dip at SMP_B (FR-8) fell from -0.22 V to -2 mV.
+5. typ stopped at 0.37 us of the supply ramp ('timestep too small' in the core's Q1) once the core had
+   its emitter resistor and its extraction; the RTL benches did not. Fix: gmin = 1e-11 in that deck
+   (10 pS: nothing against a code and a power).
+6. Open: at slow, 85 C, the drift bench's first conversion (-4 A) once read 141 against 134 with the
+   first comparator front end; a private run of the same conversion alone decided right (its bit-3
+   residue was +0.16 mV). Seen before the reference-charge fix (4) and the new front end; re-run since:
+   see the README's results.
