@@ -74,3 +74,33 @@ as at the locked fast corner): a budget of the plan, not a row; the active-power
 | ff_wcs | 5.90 ns | 0.124 uV | -0.237 V |
 
 All met.
+
+## latch: bench `latch` (the weak-tail latch of 2026-12-20, inputs at VB + 30 mV)
+
+| Corner | decides 10 uV (<= 100 ns) | all four signs right | reset current | energy a decision |
+|---|---|---|---|---|
+| ss_hot | 68.0 ns | yes | 4.7 nA | 2.48 pJ |
+| ff_cold | 15.0 ns | yes | 2.8 nA | 3.58 pJ |
+| ff_hot_lowv | 34.8 ns | yes | 18.4 nA | 2.41 pJ |
+| ss_cold_highv | 22.2 ns | yes | 2.2 nA | 3.84 pJ |
+| ss_bcs | 39.2 ns | yes | 2.3 nA | 2.12 pJ |
+| ff_wcs | 23.5 ns | yes | 21.8 nA | 4.30 pJ |
+
+All met; ss_hot is the slowest (68 ns of the 100 ns budget: the weak tail at low VDDD and 85 C).
+
+## preamp: bench `preamp` (offset storage, 400/0.5 um pair, of 2026-12-20)
+
+| Corner | settle error 450 ns after a full step (+-5 uV) | gain | tau | loads' CM | pair Vsd (>= 0.1 V) | VDDA current |
+|---|---|---|---|---|---|---|
+| ss_hot | **24.7 uV (missed)** | 4.90 | 47.5 ns | 0.419 V | 0.52 V | 52.5 uA |
+| ff_cold | 1.1 uV | 7.75 | 30.6 ns | 0.220 V | 1.03 V | 34.3 uA |
+| ff_hot_lowv | **17.2 uV (missed)** | 8.09 | 31.5 ns | 0.343 V | 0.68 V | 52.6 uA |
+| ss_cold_highv | 2.5 uV | 9.13 | 44.3 ns | 0.268 V | 1.10 V | 34.2 uA |
+| ss_bcs | 0.07 uV | 7.59 | 31.2 ns | | 1.03 V | 34.2 uA |
+| ff_wcs | **16.3 uV (missed)** | 9.72 | 44.7 ns | | 0.71 V | 52.6 uA |
+
+`preamp_settle` misses at every hot crossing (it is 4.998 uV at the locked fast corner, at its
+limit): the latch held in reset lets its floating TAIL follow the lower input and couples unequally into
+the storage nodes (docs/failures.md, front end 7), more at 85 C. At ss_hot the gain also falls to 4.9
+(the PTAT tail and wcs rppd loads lift the output CM to 0.42 V, against 0.40 V designed at 27 C). Kept as
+a row, `preamp_settle_hot` (the locked corners at 85 C), on the pending list.
