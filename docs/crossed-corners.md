@@ -62,18 +62,19 @@ All met.
 Row `refbuf_kick` met at all six. The current is over the plan's 20 uA budget at 85 C (21.8-22.0 uA,
 as at the locked fast corner): a budget of the plan, not a row; the active-power row is judged at typical.
 
-## cdac: bench `cdac` (the 172-MOS cdac of 2026-12-20)
+## cdac: bench `cdac` (the 172-MOS cdac with REF_EN = NOR(SMP_T, SMP_B, SMP_BD), 2026-12-20)
 
 | Corner | break-before-make (>= 1 ns) | trial error after 450 ns (<= 5 uV) | lowest top plate (>= -0.3 V) |
 |---|---|---|---|
-| ss_hot | 8.97 ns | 0.146 uV | -0.227 V |
-| ff_cold | 4.10 ns | 0.054 uV | -0.195 V |
-| ff_hot_lowv | 7.19 ns | 0.107 uV | -0.205 V |
-| ss_cold_highv | 4.74 ns | 0.227 uV | -0.230 V |
-| ss_bcs | 6.40 ns | 0.091 uV | -0.192 V |
-| ff_wcs | 5.90 ns | 0.124 uV | -0.237 V |
+| ss_hot | 9.08 ns | 0.157 uV | -2.0 mV |
+| ff_cold | 4.15 ns | 0.064 uV | -2.6 mV |
+| ff_hot_lowv | 7.27 ns | 0.118 uV | -2.0 mV |
+| ss_cold_highv | 4.80 ns | 0.227 uV | -2.3 mV |
+| ss_bcs | 6.49 ns | 0.042 uV | -1.3 mV |
+| ff_wcs | 5.96 ns | 0.134 uV | -3.1 mV |
 
-All met.
+All met. Before the references opened with SMP_T (the same day, same commands) the lowest top plate
+was -0.19 to -0.24 V at these six crossings.
 
 ## latch: bench `latch` (the weak-tail latch of 2026-12-20, inputs at VB + 30 mV)
 
@@ -104,3 +105,35 @@ limit): the latch held in reset lets its floating TAIL follow the lower input an
 the storage nodes (docs/failures.md, front end 7), more at 85 C. At ss_hot the gain also falls to 4.9
 (the PTAT tail and wcs rppd loads lift the output CM to 0.42 V, against 0.40 V designed at 27 C). Kept as
 a row, `preamp_settle_hot` (the locked corners at 85 C), on the pending list.
+
+## The noise estimate: bench `noise` (judged at 85 C, so each crossing is run at 85 C)
+
+| Corner | estimate (<= 70 uV) | kT/C | C_side | alpha_diff |
+|---|---|---|---|---|
+| ss_hot | 42.4 uV | 36.1 uV | 7.65 pF | 0.993 |
+| ff_cold | 49.3 uV | 40.6 uV | 6.32 pF | 0.952 |
+| ff_hot_lowv | 49.3 uV | 40.6 uV | 6.32 pF | 0.951 |
+| ss_cold_highv | 42.5 uV | 36.2 uV | 7.64 pF | 0.994 |
+| ss_bcs | 49.3 uV | 40.4 uV | 6.32 pF | 0.959 |
+| ff_wcs | 42.5 uV | 36.3 uV | 7.65 pF | 0.987 |
+
+All met (the plan's 55 uV too).
+
+## The whole macro's wake-up: bench `wake` (both power-up orders; RTL in d_cosim)
+Run at the crossings where the reference is slowest to wake (slow transistors) and at the locked slow
+corner for comparison.
+
+| Corner | wake (<= 25 us) | settled code against the ideal (+-25 LSB) | VREF within 0.5 LSB after release | VREF error at the first MSB decision |
+|---|---|---|---|---|
+| slow (locked) | 21.5 us | -0.9 LSB | 3.7 us | 0.0001 LSB |
+| ss_cold_highv | 21.5 us | -0.9 LSB | 3.3 us | 0.0002 LSB |
+| ss_hot | 21.5 us | 0.0 LSB | 2.7 us | 0.0001 LSB |
+
+All met. The first MSB trial comes 10.5 us after the release (2 synchroniser clocks, WAKE_CYCLES = 8,
+half a clock of tracking), so WAKE_CYCLES = 8 keeps at least 6.8 us over the slowest reference settling
+seen (FR-6; the plan asks for 2 us).
+
+## What failed (issue 5)
+`preamp_settle` at the three hot crossings (16-25 uV against 5 uV): kept as the row
+`preamp_settle_hot` and listed in signoff/pending. Every other block bench met its rows at all six
+crossings.

@@ -1,15 +1,17 @@
 # Review table
 
 Each finding of the plan's design review (the shared design review of mocshuntsar, sections
-"Serious" and "Lesser") and of the second review of the plan (issue 4, cases 1-4), with the test or
-run that shows it handled and its state. "Run" names a bench of signoff/mocshuntsar.toml; the figures
-quoted are from `signoff sim signoff/mocshuntsar.toml BENCH --corner C` on 2026-12-19 unless said.
-States: **handled** (the run shows it), **open** (listed in signoff/pending), **later** (its part is
-not built yet; listed in signoff/pending).
+"Serious" and "Lesser"), of the second review of the plan (issue 4, cases 1-4), and of the review of
+the first whole circuit (the same document, section "Review of the first whole circuit", FR-1 to FR-11),
+with the test or run that shows it handled and its state. "Run" names a bench of
+signoff/mocshuntsar.toml; block figures are from `signoff sim signoff/mocshuntsar.toml BENCH --corner C`
+on 2026-12-20, and "CI" figures from the whole `signoff run` of `.ci/run` on a clean clone on
+2026-12-20, unless said. States: **handled** (the run shows it), **open** (listed in signoff/pending),
+**later** (its part is not built yet; listed in signoff/pending).
 
 | Finding | What the project does | Test or run | State |
 |---|---|---|---|
-| DR-1 dVBE is not PTAT in the kit's model | ptat_core subtracts 11.6% of dVBE through an rppd in the eight-transistor emitter, against a loop resistor of rppd and rhigh in equal halves (changed from the plan's scheme; docs/failures.md, reference 5) | bench `core`: residue against the shunt's law -0.003% / +0.005% (typ), -0.029% / +0.021% (slow), +0.008% / +0.005% (fast) at -40 / 85 C; without the correction -0.96% / +0.89%. Rows `core_residue_m40`, `core_residue_85` bind +-0.2% at every corner | handled at three corners; extracted core later |
+| DR-1 dVBE is not PTAT in the kit's model | ptat_core: RA (rhigh, +5% of dVBE) in Q1's emitter and RC (rppd, -8%) in the eight's emitter, against a loop resistor of rppd and rhigh in equal halves (changed from the plan's scheme; docs/failures.md, reference 5 and 2026-12-20 entry 1) | bench `core` on the extracted core: residue against the shunt's law +0.021% / -0.014% (typ), -0.002% / -0.001% (slow), +0.036% / -0.016% (fast) at -40 / 85 C, and within +-0.04% at six crossed corners (docs/crossed-corners.md); without the correction -0.96% / +0.89%. Rows `core_residue_m40`, `core_residue_85` bind +-0.2% at every corner | handled, on the extracted core |
 | DR-2 buffer offset at 3 sigma, whole OTA | ref_buf pair 1250/4 um, fold sinks large; sigma(Vos) 0.143 mV over 200 samples of a private mismatch deck | row `gain_drift_mismatch` (10 fixed seeds) in the CI's `signoff run`: worst 0.230% against 1.5% | handled |
 | DR-3 noise at the fast corner | bench `noise` prints C_side, Cp, alpha and each part, at 85 C at each corner | `noise` at 85 C: 85.9 / 99.6 / 118.1 uV (slow / typ / fast); at typ kT/C 64 uV, preamp 27 uV and latch 268 uV at their own inputs; alpha 0.50-0.55 because the preamp's input adds about 4.2 pF to each top plate | open: the row misses (signoff/pending) |
 | DR-4 the benches' cost | offset searched inside one transient per temperature (bench/offset_search.sv in d_cosim); typ stops after its first code; xtrtol=7 and a 20 ns print step | .ci/run prints each simulation's minutes and the total: drift 16-19, offset 22-24, typ 14, wake 6-7 minutes a run; 84 minutes in all on 8 cores | open: over the plan's 60 minutes (signoff/pending, ci-time) |
@@ -31,3 +33,14 @@ not built yet; listed in signoff/pending).
 | Second review 2: no block owns the SMP_T-before-SMP_B order | sar_ctrl drops SMP_T on the rising edge of cycle 0 and SMP_B half a clock later; cdac connects a reference only after its input switch opened | tests/sar_ctrl_tb.sv ("SMP_B falls half a clock after SMP_T", "LATCH never rises while sampling"); `cdac` bbm_ns; row `cdac_bbm` | handled; the routed macro's delays come with the flow (later) |
 | Second review 3: the input common mode is not varied | `offset` searches at CM 0 and 0.2 V at each temperature and reports the worst shift from either 27 C reading | `offset`; tests/measure_test.tcl ("worst shift 140 uV (zeroed at 27 C, 0.2 V; used at 85 C, 0 V)") | handled in offset; drift at both CM ends is open (signoff/pending, drift-cm) |
 | Second review 4: power-up with PD low gives false DRDYs | the pin table says PD must be 1 until both supplies are in range and whenever either drops out (README, spice/mocshuntsar.spice); wake.tcl refuses a DRDY before the release | tests/measure_test.tcl ("a DRDY before the release fails"); the power-up sequences in both supply orders are not in the wake bench yet | open (signoff/pending) |
+| FR-1 the offset shift is not measured by the customer's procedure | `offset.sp` records VREF at each temperature; `offset.tcl` carries each offset in codes and takes the shift as (off(T)/VREF(T) - off(27)/VREF(27)) x VREF(27), at both common modes, and prints the shift in volts beside it, unjudged | tests/measure_test.tcl: a constant 1.23 mV offset shows 356 uV (0.29x) at -40 C in codes and none in volts; a VREF-proportional one none in codes and 276 uV in volts. `offset`: @FR1@ | @FR1S@ |
+| FR-2 the noise row misses and no single change closes it | the preamp stores its offset on series capacitors while SMP_T = 1 (pair 400/0.5 um, 0.1-0.3 pF a side, neutralised), the latch integrates on 0.73 pF with a weak tail, the cdac's unit grew to 6.82 fF; budget table in the README | `noise` at 85 C: 45.5 / 42.4 / 49.3 uV (typ / slow / fast) against 70, alpha_diff 0.973 / 0.993 / 0.952; six crossings 42.4-49.3 uV; front-end sigma(Vos) 114 uV (a private 40-seed deck at typ) | handled; the new front end has open rows of its own (`drift_decisions`, `preamp_settle_hot`: signoff/pending) |
+| FR-3 the drift reading uses the common-mode alpha | `drift.sp` takes alpha_diff from the change of the top plates' difference between the MSB trial and the bit-8 trial of the same conversion, and prints alpha_cm beside it | `drift` at typ: alpha_diff 0.518 / alpha_cm 0.955 with the first front end; 0.973 / 0.946 with the new one (`signoff sim ... drift --corner typ`) | handled |
+| FR-4 VREF = 48.9 mV leaves no room for the npn13G2 mismatch | VREF back to 53.7 mV (RA adds, RC subtracts), residue within +-0.04%; own rows `drift_code_p4` (<= 1002 at every corner) and `headroom_p4_mismatch` (every one of the 10 samples <= 1002: 21 codes for 2 mV of offset below 1023) | `core`: 53.73 / 54.18 / 53.08 mV; `drift`: +4 A reads 894 at typ; @FR4@ | handled |
+| FR-5 CI takes 84 of its 120 minutes | cdac drivers 494 -> 172 MOS; offset search at the second common mode starts from the first's threshold (15 decisions a temperature instead of 18); the drift bench now has five conversions a temperature (both common modes) and wake two power-up orders, which cost time back | @FR5@ | open (signoff/pending, ci-time) |
+| FR-6 wake is the counter | `wake` prints the reference's error at the first MSB decision and the time VREF settles within 0.5 LSB before the first trial, in both power-up orders; sar_ctrl refuses at elaboration a WAKE_CYCLES its 4-bit counter cannot hold (`make test-logic`) | `wake`: error at the first MSB decision 0.002 / 0.0001 LSB, VREF settled 2.5 / 3.7 us after release (typ / slow); 3.3 us at the crossing ss at -40 C with 3.6 V; the first trial comes 10.5 us after release, so WAKE_CYCLES = 8 keeps 6.8 us of margin and stays | handled |
+| FR-7 the floating top plates drift under the cap_cmim mismatch model | traced (a private deck of 100 + 100 units on a floating node): the kit's cap_cmim puts a 55 mOhm R1 in series with its capacitor, and ngspice loses charge on that node at each time point (2.0 uV/us without mismatch, 3.5 with; 0 with R1 removed, 0.5 with trap integration); in the real cdac up to about 34 uV (0.35 LSB) by the LSB decision, a few uV at the MSB. A simulator effect, not mended in the design: stated | docs/failures.md (cdac 7); its share of the offset rows is the MSB decision's, a few uV | stated |
+| FR-8 the top plates dip when SMP_B rises | the references open with SMP_T too, so the bottoms float while the tops reset and move little when SMP_B connects the inputs; cdac prints vtop_min_v, row `cdac_vtop_min` (>= -0.3 V) | `cdac`: -2.3 / -1.9 / -2.7 mV (typ / slow / fast); -0.19 to -0.24 V at six crossings before that change (docs/crossed-corners.md) | handled |
+| FR-9 the reference buffers' noise is outside the estimate | `noise` prints refbuf_fs_uv (the two buffers at full scale, sqrt(1.7 kT / 4 pF) each at 85 C) and the estimate with it, unjudged | `noise`: 64.8 uV at full scale; 81.5 uV with the estimate at fast | handled (printed, as the specification's estimate excludes it) |
+| FR-10 kT/C is read with the top plates at 0.5 V | `noise` reads Cp with the top plates at 0 V (sampling) and at 0.5 V (conversion) and judges the larger | `noise` at fast: 40.59 / 40.53 uV | handled |
+| FR-11 LATCH is a gated clock | the routed flow's timing must show it | the OpenROAD flow (issue 3) | later (signoff/pending, flow) |
