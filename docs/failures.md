@@ -207,9 +207,19 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    buffers slewed. Fix: REF_EN = NOR(SMP_T, SMP_B, SMP_BD) in cdac: the bottoms float while the tops
    reset. Wake at slow: -0.9 LSB; the top-plate dip at SMP_B (FR-8) fell from -0.22 V to -2 mV.
 5. typ stopped at 0.37 us of the supply ramp ('timestep too small' in the core's Q1) once the core had
-   its emitter resistor and its extraction; the RTL benches did not. Fix: gmin = 1e-11 in that deck
-   (10 pS: nothing against a code and a power).
+   its emitter resistor and its extraction, and drift at slow stopped the same way at 46 us of its
+   27 C run. Fix: gmin = 1e-11 in the whole-macro decks (typ, drift, offset, wake); a private rerun of
+   that drift run went through with it. 10 pS across a junction is about 6 pA: an estimate, not a run
+   compared with and without it.
 6. Open: at slow, 85 C, the drift bench's first conversion (-4 A) once read 141 against 134 with the
    first comparator front end; a private run of the same conversion alone decided right (its bit-3
    residue was +0.16 mV). Seen before the reference-charge fix (4) and the new front end; re-run since:
    see the README's results.
+7. Open: with the stored-offset front end the drift bench's codes sit 1-2 LSB off its sub-LSB readings
+   (row drift_decisions, 2.75 LSB at typ). A private 48 us run at typ, 27 C, with the top plates and the
+   storage nodes saved at every decision: within one conversion the latch-input offset is constant, but
+   it is -0.1, -0.8 and -1.2 mV in three conversions after -4, 0 and +4 A (about 130 uV at the DAC
+   input), so the bit-1 decision of the +4 A conversion went wrong with +0.083 mV on the top plates.
+   Cause: the storage RC (250 kOhm, 6 pF, 1.5 us) is longer than the 1 us with SMP_T = 1, and half of
+   the previous conversion's last state (the latch's kickback at its last decision) survives. Not mended
+   yet (signoff/pending).
