@@ -45,73 +45,76 @@ specification not built yet.
 
 ## Results
 
-Each figure names the run that made it: `signoff sim signoff/mocshuntsar.toml BENCH --corner C`
-on 2026-12-19, transistors from the xschem schematics (no layout yet: every figure is
-**schematic**), unless the row says otherwise. "Row" is the locked row (or the project's own);
-met/missed is against its limit. Corners: typ (tt, 1.2/3.3 V, 27 C), slow (ss, 1.08/3.0 V, -40 C,
-wcs passives and HBT), fast (ff, 1.32/3.6 V, 85 C, bcs). The whole `signoff run` of CI gives every
-row at every corner and over the mismatch samples; its table is build/signoff/mocshuntsar/.
+Every figure of the first table is from the whole `signoff run` of `.ci/run` on a clean clone of this
+project on 2026-12-20 (80 minutes on 8 cores; its first 20 minutes shared the machine with one or two
+other simulations), with every block as transistors from its xschem schematic except **ptat_core, which
+is its Magic extraction** (C only; signoff still labels rows "on the schematic", since the other blocks
+are schematics). "Row" is the locked row or the project's own; met/missed is against its limit.
+Corners: typ (tt, 1.2/3.3 V, 27 C), slow (ss, 1.08/3.0 V, -40 C, wcs passives and HBT), fast (ff,
+1.32/3.6 V, 85 C, bcs). Samples are the 10 fixed-seed mismatch samples at typ. That run's verdict
+was SIGNOFF FAIL only because the pending list it carried lacked four mismatch rows that it found
+missing or unmeasured; the list now holds them, with the row `preamp_settle_hot` (added after that run,
+from the crossed corners; its figures from `signoff sim ... preamp --at temp=85`). Rows that miss are
+on signoff/pending with their figures.
 
-| Row (limit) | Figure | typ | slow | fast | Run |
+| Row (limit) | Figure | typ | slow | fast | 10 samples |
 |---|---|---|---|---|---|
-| Active power (<= 450 uW, typ) | typ.power_uw | **326.8 uW** (VDDA 98.4 uA, VDDD 1.8 uA) | | | typ, logic as cells; VREF moved 2.1 uV at most between the ten decisions (DR-10) |
-| Typical conversion, own row (+-2 LSB) | typ.code_error_lsb | **-0.84 LSB** (code 930, ideal 930.85 from VREF 48.90 mV at the decisions) | | | typ, logic as cells |
-| Gain drift after the 27 C correction (+-1.5%) | drift.gain_drift_pct | 0.004% | 0.014% | 0.014% | drift (RTL in d_cosim) |
-| Gain drift, 10 fixed-seed mismatch samples (+-1.5%) | drift.gain_drift_pct | worst 0.230% (0.044-0.230%) | | | drift, typ samples 1-10 |
-| Gain drift from the codes alone, own row (1.5%) | drift.gain_drift_codes_pct | 0% | 0% | 0% | drift |
-| Offset before trim (<= 2 mV) | offset.offset_uv | 10 uV | 10 uV | 10 uV | offset (bench search, 20 uV bracket) |
-| Offset before trim, 10 samples (<= 2 mV) | offset.offset_uv | worst 1230 uV (sample 10; 150-1230 uV) | | | offset, typ samples 1-10 |
-| Offset after the 27 C zero reading (<= 400 uV) | offset.offset_shift_uv | 0 uV | 20 uV | 0 uV | offset, CM 0 and 0.2 V |
-| Offset after the zero reading, 10 samples (<= 400 uV) | offset.offset_shift_uv | worst **420 uV (missed, sample 6)**; the other nine 80-180 uV | | | offset, typ samples 1-10 |
-| Input-referred noise at 85 C (<= 70 uV, estimate) | noise.noise_uv | 53.6 uV | 49.8 uV | 58.2 uV | `signoff sim ... noise --corner C`, 2026-12-20, cdac of 2026-12-19 (kT/C 47.4 / 44.6 / 50.6 uV; alpha 0.96 / 0.99 / 0.93; comparator 24.1 / 22.0 / 26.7 uV at TOPP). Unjudged (FR-9): the two reference buffers add 64.8 uV at full scale |
-| Wake-up from PD release (<= 25 us) | wake.wake_us | 21.5 us | 21.5 us | 21.5 us | wake (RTL in d_cosim) |
-| Power-down current, fast 85 C (<= 2 uA) | pd.pd_current_ua | 0.031 uA (27 C, not judged; `signoff sim ... pd --corner typ`) | | 1.56 uA (logic cells 1.29, cdac 0.22, latch 0.05; VDDA 1.9 nA) | pd, logic as cells |
-| Every collector below 1.5 V at VDDA 3.6 V | collector.vc_max_v | 0.878 V | 1.014 V | 0.742 V | collector |
+| Active power (<= 450 uW, typ) | typ.power_uw | 376.5 uW (VDDA 113.0 uA, VDDD 3.05 uA) | | | |
+| Typical conversion, own row (+-2 LSB) | typ.code_error_lsb | -0.20 LSB (code 893, ideal 893.20 from VREF 53.73 mV at the decisions) | | | |
+| Gain drift after the 27 C correction (+-1.5%) | drift.gain_drift_pct | 0.023% | 0.010% | 0.082% | 0.06-0.26% in seven; **4.40% (sample 5), 4.42% (sample 8): missed**; sample 6 **not measured** (its -40 C transient stopped: Q1's self-heating) |
+| Gain drift from the codes alone, own row (1.5%) | drift.gain_drift_codes_pct | 0.131% | 0.132% | 0.259% | |
+| Decisions behind the codes, own row (spread of reading - code, 1.5 LSB) | drift.decision_spread_lsb | **2.75 LSB (missed)** | **2.10 (missed)** | **3.36 (missed)** | |
+| +4 A code at 27 C, own rows (<= 1002: 2 mV of offset below 1023) | drift.code_p4_27 | 894 | 891 | 898 | 865-919 in nine; sample 6 not measured |
+| Offset before trim (<= 2 mV) | offset.offset_uv | 10 uV | 30 uV | 10 uV | 50-730 uV in nine; sample 8 **not measured** (no bracket at 85 C, 0.2 V) |
+| Offset after the 27 C zero reading, in codes (<= 400 uV, FR-1) | offset.offset_shift_uv | 22.9 uV | 35.1 uV | 22.9 uV | 46-178 uV in seven; **455 uV (sample 7), 447 uV (sample 9): missed**; sample 8 not measured |
+| Input-referred noise at 85 C (<= 70 uV, estimate) | noise.noise_uv | 45.5 uV | 42.4 uV | 49.3 uV | |
+| Wake-up from PD release, both supply orders (<= 25 us) | wake.wake_us | 21.5 us | 21.5 us | 21.5 us | |
+| Power-down current, fast 85 C (<= 2 uA) | pd.pd_current_ua | | | 1.37 uA (logic cells 1.29, cdac 0.05, latch 0.02; VDDA 2.3 nA) | |
+| Every collector below 1.5 V at VDDA 3.6 V | collector.vc_max_v | 0.878 V | 1.014 V | 0.741 V | |
 | Model drift agreement (<= 0.3 pp) | model.drift_agreement_pp | not built (the model is issue 3) | | | |
 | SNDR >= 54 dB, INL +-1 LSB (stretch) | model.sndr_db, model.inl_lsb | not built | | | |
 
-Blocks (own rows and budgets of the plan):
+More from the same run: alpha_diff 0.973 / 0.986 / 0.955 and VREF 53.08 / 53.35 / 52.60 mV in the
+drift runs at 27 C (typ / slow / fast); the reference's error at the ten decisions of the typ conversion
+5.1 uV at most (DR-10's budget is 5 uV); wake: VREF within 0.5 LSB of its settled value 2.5 / 3.7 / 1.8 us
+after the release, its error at the first MSB decision 0.0001 LSB at most, settled codes -0.2 / -0.9 /
+-0.9 LSB from the ideal; the planted fault `dead_startup` failed `core_loop` at every corner (the fault
+check passed); signoff/ptat_core.toml: SIGNOFF PASS.
+
+Blocks (own rows and the plan's budgets), from `signoff sim signoff/mocshuntsar.toml BENCH --corner C`
+on 2026-12-20 (the same figures came out of the CI run where it judges them):
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| core: VREF at 27 C | 48.90 mV | 49.37 mV | 48.24 mV | core |
-| core: residue against the shunt's law at -40 / 85 C (+-0.2%) | -0.003 / +0.005% | -0.029 / +0.021% | +0.008 / +0.005% | core |
+| core: VREF at 27 C (extracted core) | 53.73 mV | 54.18 mV | 53.08 mV | core |
+| core: residue against the shunt's law at -40 / 85 C (+-0.2%) | +0.021 / -0.014% | -0.002 / -0.001% | +0.036 / -0.016% | core |
 | core: loop current | 2.52 uA | 2.14 uA | 3.05 uA | core |
-| latch: decides 10 uV (<= 100 ns), inputs at VB + 30 mV | 29.2 ns | 45.4 ns | 21.0 ns | latch (2026-12-20) |
-| cdac: break-before-make | 6.02 ns | 6.40 ns | 5.90 ns | cdac (2026-12-20, 172 MOS) |
-| cdac: C_side | 6.99 pF | 7.65 pF | 6.32 pF | cdac (2026-12-20) |
-| cdac: trial error 450 ns after 512 -> 768 (<= 5 uV) | 0.07 uV | 0.22 uV | 0.12 uV | cdac (2026-12-20) |
-| cdac: lowest top plate when SMP_B rises, no preamp load (>= -0.3 V, FR-8) | -0.217 V | -0.207 V | -0.219 V | cdac (2026-12-20) |
-| ref_buf: A0, gm, current | 99.6 dB, 135 uS, 18.4 uA | 101.8 dB, 135 uS, 14.2 uA | 97.3 dB, 134 uS, 22.0 uA | refbuf |
+| latch: decides 10 uV (<= 100 ns), inputs at VB + 30 mV | 29.2 ns | 45.4 ns | 21.0 ns | latch |
+| cdac: break-before-make (>= 1 ns) | 6.08 ns | 6.49 ns | 5.96 ns | cdac |
+| cdac: C_side | 6.99 pF | 7.65 pF | 6.32 pF | cdac |
+| cdac: trial error 450 ns after 512 -> 768 (<= 5 uV) | 0.05 uV | 0.23 uV | 0.11 uV | cdac |
+| cdac: lowest top plate when SMP_B rises, no preamp load (>= -0.3 V, FR-8) | -2.3 mV | -1.9 mV | -2.7 mV | cdac |
+| ref_buf: A0, gm, current | 99.6 dB, 135 uS, 18.4 uA | 101.8 dB, 135 uS, 14.2 uA | 97.3 dB, 134 uS, 22.0 uA | refbuf (2026-12-19; the cell is unchanged) |
 | ref_buf: error 450 ns after a 10 mV kick on 4 pF (+-5 uV) | -1.2 uV | -1.4 uV | -1.2 uV | refbuf |
-| preamp: gain to the storage nodes, VB (latch CM), loads' CM, tau | 8.70, 0.316 V, 0.399 V, 37.7 ns | 9.17, 0.268 V, 0.337 V, 45.0 ns | 8.08, 0.344 V, 0.434 V, 31.1 ns | preamp (2026-12-20) |
-| preamp: error 450 ns after a full step (+-5 uV) | 0.80 uV | 2.87 uV | 4.998 uV (met, at the limit: docs/failures.md, front end 7) | preamp |
+| preamp: gain to the storage nodes, VB (latch CM), loads' CM, tau | 8.70, 0.316 V, 0.399 V, 37.7 ns | 9.17, 0.268 V, 0.337 V, 45.0 ns | 8.08, 0.344 V, 0.434 V, 31.1 ns | preamp |
+| preamp: error 450 ns after a full step (+-5 uV) | 0.80 uV | 2.87 uV | 4.998 uV (met, at its limit) | preamp |
+| preamp: the same at 85 C, own row `preamp_settle_hot` (+-5 uV) | 1.4 uV | **24.7 uV (missed)** | 5.0 uV | preamp `--at temp=85` |
 | preamp: smallest input-pair Vsd at input CM 0 (storage) and 0.3 V | 0.87 V | 0.97 V | 0.80 V | preamp |
-| preamp: input capacitance a side; VDDA current | 0.20 pF; 44.1 uA | 0.09 pF; 34.2 uA | 0.31 pF; 52.6 uA | preamp |
-| preamp: noise at a decision; stored sample (input-referred, at the bench's temperature) | 20.7 uV; 5.7 uV | 17.2 uV; 4.5 uV | 24.5 uV; 7.0 uV | preamp |
-| front end sigma(Vos) with the offset stored (preamp + latch, 40 fixed-seed samples, typ) | 114 uV (preamp residual 80 uV, latch 805 uV / 8.7 = 93 uV; the pair alone 1.87 mV) | | | private deck build/mm/fe_mm.sp |
 
-Every figure of the first table is from the whole `signoff run` of `.ci/run` on a clean clone of this
-project (2026-12-19, 84 minutes on 8 cores; its verdict was FAIL only because three block rows lacked
-a reason for having no VDDD supply, now given, and the pending list still named two rows that pass).
-The block figures are from `signoff sim` of each block bench on 2026-12-19 (ref_buf and preamp at the
-three corners after that run). Rows that miss are on signoff/pending with their figures.
+Crossed corners (ss hot, ff cold, ff hot at the low supplies, ss cold at the high supplies, slow MOS
+with best-case passives and the reverse): docs/crossed-corners.md, with the command of each run.
 
-**ptat_core drawn** (2026-12-20; docs/img/ptat_core_layout.png). layout/ptat_core.tcl draws the nine
-npn13G2 as a 3x3 common centroid (Q1 in the centre), RA and RC below, a substrate ring around:
-32 x 35 um, 1129 um2. Since then signoff/mocshuntsar.toml simulates its extraction (Magic, C only) in
-every row; the tables above were made on the schematic before that.
+**ptat_core drawn** (docs/img/ptat_core_layout.png). layout/ptat_core.tcl draws the nine npn13G2 as a
+3x3 common centroid (Q1 in the centre), RA and RC below, a substrate ring around: 32 x 35 um,
+1129 um2. signoff/mocshuntsar.toml simulates its extraction in every row.
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
-| DRC errors (kit deck), LVS | 0, match (11 devices, 3 ports) | | | `signoff run signoff/ptat_core.toml` (SIGNOFF PASS) |
+| DRC errors (kit deck), LVS | 0, match (11 devices, 3 ports) | | | `signoff run signoff/ptat_core.toml` (SIGNOFF PASS, also in the CI run) |
 | Wiring capacitance, extracted | 32.3 fF (VN-VSS 10.2, EN-VSS 9.1, VN-EN 5.6, EP-VSS 2.3, VP-VSS 1.6) | | | same run |
 | alone: VREF at 27 C, 10 uA PTAT each side | 53.73 mV | 54.04 mV | 53.43 mV | `signoff sim signoff/ptat_core.toml alone` |
-| alone: residue against the shunt's law -40 / 85 C | -0.11 / +0.22% | +0.10 / +0.05% | -0.33 / +0.39% | same (ideal currents: no loop cancellation) |
-| core on the extraction: VREF at 27 C | 53.725 mV | 54.182 mV | 53.077 mV | `signoff sim signoff/mocshuntsar.toml core` (schematic: the same to 5 digits) |
-| core on the extraction: residue -40 / 85 C (+-0.2%) | +0.021 / -0.014% | -0.002 / -0.001% | +0.036 / -0.016% | same |
-| drift on the extracted core: gain drift (1.5%) | 0.014% | | | `make ref-layout` (drift, typ, `--samples 0`), 23.6 min on a shared machine |
-| drift on the extracted core: from codes, decision spread, VREF, codes at +-4 A | 0.262%, 1.14 LSB, 53.28 mV, 893 / 130 | | | same |
+| alone: residue against the shunt's law -40 / 85 C (+-0.5%, own row) | -0.11 / +0.22% | +0.10 / +0.05% | -0.33 / +0.39% | same (ideal currents: no loop cancellation) |
+| drift on the extracted core: gain drift (1.5%) | 0.023% | 0.010% | 0.082% | the CI run above |
 
 ## Pins
 
