@@ -3,11 +3,12 @@
 * own sequencer and input search, bench/offset_search.sv in d_cosim (build/logic/offset_search.so):
 * sample, MSB trial, MSB decision, 3 clocks a step, the differential input bisected between decisions
 * inside one transient per temperature (no operating-point restarts between steps; DR-4): 9
-* decisions at a common mode of 0 V from zero, then 6 at 0.2 V starting from the first common mode's
-* threshold (FR-5; +-0.62 mV around it: second review, case 3), each to a bracket of 20 uV.
+* decisions at a common mode of 0 V from zero, then 8 at 0.2 V starting from the first common mode's
+* threshold (FR-5; +-2.54 mV around it: second review, case 3), each to a bracket of 20 uV.
 * The MSB decision at code 512 is the converter's mid-scale decision: sampling, the DAC's P/N
 * asymmetry and switch injection, the preamplifier and the latch all act on it; the logic adds none.
-* The record offset.rec (each decision, and VREF at each temperature) goes to bench/measure/offset.tcl,
+* The record offset.rec (each decision, and VREF at each temperature: the mean of VREF at the 17
+* decision instants, where the MSB trial's kick has settled) goes to bench/measure/offset.tcl,
 * which prints the figures: the shift is taken in codes, as the customer reads it (FR-1).
 * Printed here: dVBE at 27 C and whether the search ran all its steps (DR-6); VREF by offset.tcl.
 
@@ -65,20 +66,23 @@ echo "# offset record: step temp_C vcm_V vin_uV decision; vref temp_C mV" > offs
 set nrec = 0
 foreach tc -40 27 85
   option temp=$tc
-  tran 20n 53.6u uic
+  tran 20n 59.6u uic
   let vdiff = v(INP) - v(INN)
   let dvbew = v(xdut.VP) - v(xdut.VN)
   let vrefw = v(xdut.VREFP) - v(xdut.VREFN)
   let vfin = v(VDDD)[length(v(VDDD))-1]
   let h = 0.5*vfin
   let k = 0
-  while k lt 15
+  let vrsum = 0
+  while k lt 17
     * step k: sampled at the rising edge of its cycle 1 (9.5 + 3k us), decided in cycle 2's low
     * half, taken at 11.5 + 3k us (the searcher skips its first three sequences)
     let ts = 9.5u + 3u*k - 10n
     let tdec = 11.5u + 3u*k - 20n
     meas tran vs find vdiff at=ts
     meas tran dc find v(CMP) at=tdec
+    meas tran vr find vrefw at=tdec
+    let vrsum = vrsum + vr
     let vin_uv = vs*1e6
     * the record's decision is the bit sar_ctrl keeps: 1 when the input read above mid-scale (CMP = 0)
     let dec = dc lt h
@@ -91,17 +95,16 @@ foreach tc -40 27 85
     set nrec = "$&n1"
     let k = k + 1
   end
-  * VREF over the search at this temperature: offset.tcl carries each offset in codes (FR-1)
-  meas tran vref avg vrefw from=9u to=53u
-  let vref_mv = vref*1e3
+  * VREF at this temperature, at the decisions: offset.tcl carries each offset in codes (FR-1)
+  let vref_mv = vrsum/17*1e3
   echo "vref $tc $&vref_mv" >> offset.rec
   let n1 = $nrec + 1
   set nrec = "$&n1"
   if $tc = 27
-    meas tran dvbe avg dvbew from=9u to=53u
+    meas tran dvbe avg dvbew from=9u to=59u
     let dvbe_mv = dvbe*1e3
     echo "dvbe_27_mv = $&dvbe_mv"
-    meas tran done find v(DONE) at=53.55u
+    meas tran done find v(DONE) at=59.55u
     let searched = done gt h
     echo "search_done = $&searched"
   end

@@ -48,7 +48,7 @@ xdut VDDA VDDD 0 INP INN CLK PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY mocshuntsar_r
 
 * ---- Probe ----
 .save v(VDDD) v(INP) v(INN) v(DRDY) v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
-.save v(xdut.xana.VREFP) v(xdut.xana.VREFN) v(xdut.xana.VP) v(xdut.xana.VN)
+.save v(xdut.xana.VREFP) v(xdut.xana.VREFN) v(xdut.xana.VP) v(xdut.xana.VN) v(PDEN)
 
 * ---- Control ----
 .control
@@ -67,7 +67,10 @@ foreach order 1 2
   let vdiff = v(INP) - v(INN)
   let vrefw = v(xdut.xana.VREFP) - v(xdut.xana.VREFN)
   let dvbew = v(xdut.xana.VP) - v(xdut.xana.VN)
-  echo "release $order 5" >> wake.rec
+  * the release as the run applied it (PDEN falling through 0.5), not a second copy of tpd
+  meas tran trel when v(PDEN)=0.5 fall=1
+  let trel_us = trel*1e6
+  echo "release $order $&trel_us" >> wake.rec
   let vfin = v(VDDD)[length(v(VDDD))-1]
   let h = 0.5*vfin
   let hd = 0.75*vfin
