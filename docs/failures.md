@@ -223,3 +223,12 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    Cause: the storage RC (250 kOhm, 6 pF, 1.5 us) is longer than the 1 us with SMP_T = 1, and half of
    the previous conversion's last state (the latch's kickback at its last decision) survives. Not mended
    yet (signoff/pending).
+8. The offset bench measured no offset for mismatch sample 8 at 85 C, 0.2 V (CI run of 2026-12-20: "no
+   bracket"). Cause: the second common mode's search covered +-0.62 mV around the first's threshold, and
+   that sample's threshold moved 1.5 mV. Fix: eight second-mode decisions (+-2.54 mV; the searcher's
+   Verilator bench has a 200-unit case). A private run of that sample then read -1290 uV at 85 C, 0 V
+   against -10 uV at 27 C, and +210 / +330 uV at 0.2 V; the same run at 85 C alone read the same, so it
+   is not the history between transients. A private run with the storage nodes saved at every decision
+   showed why: the latch-side difference of the storage caps wandered by 21 mV between decisions with the
+   same input (the stored offset moved from decision to decision: entry 7's memory, worse at 85 C), while
+   the preamp's own output offset during storage stayed within 0.3 mV. Mended with entry 7's fix (below).
