@@ -18,11 +18,8 @@
 .include spice/mocshuntsar.spice
 
 * ---- Options ----
-* gmin 1e-11 (default 1e-12): the drawn core's Q1, with its emitter resistor, stopped runs with
-* 'timestep too small' (drift at slow, 27 C, 46 us; a private rerun with gmin 1e-11 went through);
-* 10 pS across a junction at 0.6 V is 6 pA: under 1 uV a us on a 7 pF top plate (an estimate, not a
-* run compared with and without it)
-.option method=gear reltol=1e-4 gmin=1e-11
+* gmin 1e-11: in the configuration's [spice] options, with its reason
+.option method=gear reltol=1e-4
 
 * ---- Parameters ----
 * 1 us clock
