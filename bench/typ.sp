@@ -11,12 +11,7 @@
 
 * ---- Options ----
 * gmin 1e-11: in the configuration's [spice] options, with its reason
-* trtol 14 (ngspice's default 7; this deck has no XSPICE device, so its own trtol holds): 14% fewer
-* Newton iterations, and the code, power, VREF and the reference's error at the decisions as at 7 (runs
-* typ_trtol14 against typ_gear, 2026-12-20: -0.196 LSB, 376.5 uW, 53.73 mV, 5.14 / 5.13 uV). The start-up
-* stays fragile: trtol 14 with a 100 ns step limit stopped in Q1 at 0.35 us (typ_cand), trapezoidal
-* integration at 0.37 us (typ_trap)
-.option method=gear reltol=1e-4 trtol=14
+.option method=gear reltol=1e-4
 
 * ---- Parameters ----
 * 1 us clock: one conversion is 12 cycles (83.3 kS/s)
