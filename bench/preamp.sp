@@ -14,7 +14,13 @@
 *   ivdda_ua      VDDA current incl. the 5 uA IBIAS leg and the 1 uA VB leg
 *   settle_err_uv input-referred distance from the final value 450 ns after a -100 mV -> 0 step on
 *                 INP-INN (the pair fully switched, a full output swing), AZ = 0; the final value is read
-*                 at 3 us, so a drift of the floating storage nodes counts too
+*                 at 3 us, so a drift of the floating storage nodes counts too. The transient starts as a
+*                 conversion does: the offset stored (AZ = 1, inputs at VSS) until AZ falls at 0.3 us; at
+*                 0.5 us the inputs go to CM 0.5 V, -100 mV (a full MSB trial; in the converter the top
+*                 plates move when SMP_B falls, 500 ns after SMP_T) until the step at 1 us. It used to
+*                 start from the operating point with AZ = 0, where the floating storage nodes sit wherever
+*                 their leakages balance (reached in seconds; the converter stores every 12 us), and at
+*                 slow, 85 C that operating point failed and ngspice fell back to a transient one
 *   vsd_min_v     the smaller pair Vsd at input CM 0 (storage) and 0.3 V (DR-9), zero input
 *   vsd_hi_v      the tail source's Vsd at input CM 0.8 V (top of the range)
 * Sparse solver for .noise (KLU breaks it). Transistors: the preamp and latch cells. No logic.
@@ -46,14 +52,18 @@ vss vss 0 0
 * IBIAS: 5 uA at 27 C, PTAT (scaled with T/300.15), sunk out of the pin by the (ideal) bias block
 bib ibias vss i=5u*(temper+273.15)/300.15
 * input: INP = vcm + vd/2, INN = vcm - vd/2; vip/vin: ammeters for the input capacitance
-vcmsrc cm vss dc 0.5
-vdiff d vss dc 0 ac 1 pwl(0 {vstep} 1u {vstep} 1.001u 0)
+* the transient: storage with inputs at VSS (AZ falls at 0.3 us), CM 0.5 V and vstep from 0.5 us, the
+* step to 0 at 1 us
+* (the ops below use the dc values, which the control block alters)
+vcmsrc cm vss dc 0.5 pwl(0 0 0.5u 0 0.501u 0.5)
+vdiff d vss dc 0 ac 1 pwl(0 0 0.5u 0 0.501u {vstep} 1u {vstep} 1.001u 0)
 einp inpx cm d vss 0.5
 einn innx cm d vss -0.5
 vip inpx inp 0
 vin innx inn 0
-* AZ (SMP_T): 0 (converting) unless the control block says otherwise
-vaz az vss dc 0
+* AZ (SMP_T): dc 0 (converting) unless the control block says otherwise; in the transient VDDD (storing)
+* until 0.3 us, as SMP_T before a conversion
+vaz az vss dc 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
 
 * ---- DUT
 x1 vdda vss inp inn outp outn ibias az preamp

@@ -6,7 +6,7 @@ S {}
 E {}
 T {latch: StrongARM comparator, PMOS input pair on VDDD, reset (all internal nodes to VSS) while CLK = 0,} 0 -900 0 0 0.25 0.25 {}
 T {evaluate while CLK = 1; NAND SR latch holds OUTP/OUTN through reset. OUTP = 1 when INP > INN.} 0 -870 0 0 0.25 0.25 {}
-T {No static current in reset: the tail is off and every internal node is at VSS. Inputs: the preamp's storage nodes at VB (0.27-0.34 V).} 0 -840 0 0 0.25 0.25 {}
+T {No static current in reset: the tail is off and every internal node, TAIL too, is at VSS. Inputs: the preamp's storage nodes at VB (0.27-0.42 V).} 0 -840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MC1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 0 {name=l1 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=CLK}
@@ -224,3 +224,9 @@ C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CX2 model=cap_cmim w=22u l=22u m=1
 C {lab_pin.sym} 400 -230 0 0 {name=l203 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 400 -170 0 0 {name=l204 sig_type=std_logic lab=VSS}
 T {CX2: matched to CX1 (MIM mismatch 0.05%: 30 uV at the latch input)} 440 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1000 0 0 {name=MR5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -1030 0 0 {name=l205 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -20 -1000 0 0 {name=l206 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 20 -970 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -1000 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {MR5: TAIL to VSS in reset. Floating, TAIL followed the lower input down slowly (subthreshold through the pair into the reset X nodes) and coupled through the pair's Cgs unequally into the two floating storage nodes (preamp_settle_hot); held at VSS the pair is off (Vsg about -0.3 V) and its gate charge is fixed. Costs the ramp of TAIL from VSS at each evaluation (a few ns)} 40 -1010 0 0 0.15 0.15 {}

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {preamp: hv PMOS pair (wells at VDDA), PTAT tail, rppd loads to VSS, MIM band limit, and output offset storage on series caps. OUTP - OUTN = +A (INP - INN) - (stored).} -600 -1000 0 0 0.3 0.3 {}
-T {While AZ (= SMP_T, both inputs at VSS) is 1, OUTP and OUTN are pulled through S1/S2 and 250 k to VB, a replica of the output CM: CS1/CS2 store the pair offset A Vos.} -600 -960 0 0 0.2 0.2 {}
-T {The stored difference carries over from conversion to conversion (the floating nodes keep their charge), so the 250 k / 6 pF (1.5 us) only averages it; the wake time (SMP_T = 1 for 8 clocks) sets it first.} -600 -930 0 0 0.2 0.2 {}
+T {While AZ (= SMP_T, both inputs at VSS) is 1, OUTP and OUTN are pulled through S1/S2 and 16 k to VB, a replica of the output CM: CS1/CS2 store the pair offset A Vos.} -600 -960 0 0 0.2 0.2 {}
+T {The storage settles within each 1 us with SMP_T = 1 (about 110 ns: 16 k + the switch on 6 pF, 9 time constants), so nothing of the previous conversion's last state (the latch's kickback) is kept; S1/S2 get their gate from VDDA (level shifter ML1-ML4).} -600 -930 0 0 0.2 0.2 {}
 T {Sizes from private decks (build/x, fast 85 C): A = 8.1-9.5; tau 32-46 ns; input C 0.09-0.31 pF a side; noise 24.5 uV (decision) and 7 uV (stored sample) at the input; 44 uA with the 5 uA bias leg.} -600 -900 0 0 0.2 0.2 {}
-T {IBIAS = 0 (PD): the diode MB pulls IBIAS to VDDA, tail and VB off, outputs to VSS through the loads; SMP_T is 1 in PD, so the switches hold OUTP/OUTN at VB = 0: nothing floats.} -600 -870 0 0 0.2 0.2 {}
+T {IBIAS = 0 (PD): the diode MB pulls IBIAS to VDDA, tail, VB and ML1 off, outputs to VSS through the loads; SMP_T is 1 in PD, so ML2 holds AZX low, AZH = VDDA and the switches hold OUTP/OUTN at VB = 0: nothing floats.} -600 -870 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -820 0 0 {name=p_VDDA lab=VDDA}
 C {iopin.sym} -560 -790 0 0 {name=p_VSS lab=VSS}
 C {ipin.sym} -560 -760 0 0 {name=p_INP lab=INP}
@@ -90,20 +90,45 @@ T {CS2: storage, matched to CS1} 540 780 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=S1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l41 lab=OUTN}
 C {lab_pin.sym} 20 1030 0 0 {name=l42 lab=SN}
-C {lab_pin.sym} -20 1000 0 0 {name=l43 lab=AZ}
+C {lab_pin.sym} -20 1000 0 0 {name=l43 lab=AZH}
 C {lab_pin.sym} 20 1000 0 0 {name=l44 lab=VSS}
-T {S1: hv NMOS switch: OUTN swings to within 0.1 V of VSS on a full step, where an lv switch leaked mV in 1 us at fast 85 C; 1.08 V on its gate is enough with 250 k in series} 40 980 0 0 0.15 0.15 {}
+T {S1: hv NMOS switch, kept 1u/0.45u: OUTN swings to within 0.1 V of VSS on a full step, where an lv switch leaked mV in 1 us at fast 85 C, and a wider one leaks more (8 pA/um at fast 85 C); its gate at VDDA (AZH) gives 1.1-2.3 k, where VDDD gave 8-141 k (ss -40 C)} 40 980 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=S2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 970 0 0 {name=l45 lab=OUTP}
 C {lab_pin.sym} 520 1030 0 0 {name=l46 lab=SP}
-C {lab_pin.sym} 480 1000 0 0 {name=l47 lab=AZ}
+C {lab_pin.sym} 480 1000 0 0 {name=l47 lab=AZH}
 C {lab_pin.sym} 520 1000 0 0 {name=l48 lab=VSS}
 T {S2: matched to S1} 540 980 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=RS1 w=0.5u l=85u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RS1 w=0.5u l=31u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l49 lab=SN}
 C {lab_pin.sym} 0 1230 0 0 {name=l50 lab=VB}
-T {RS1: 250 k: with CS, tau 1.5 us, so the stored sample is the preamp noise averaged (not its full band); kT/C of CS is what is left} 40 1180 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 500 1200 0 0 {name=RS2 w=0.5u l=85u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {RS1: 16 k rppd (62 squares): with the switch, tau about 110 ns on CS, 9 tau in the 1 us of SMP_T (250 k kept half the last conversion's kickback: drift_decisions); still 2-3x the preamp's tau, so the stored sample is its noise band-limited (noise bench: stored_uv)} 40 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 500 1200 0 0 {name=RS2 w=0.5u l=31u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 1170 0 0 {name=l51 lab=SP}
 C {lab_pin.sym} 500 1230 0 0 {name=l52 lab=VB}
 T {RS2: matched to RS1} 540 1180 0 0 0.15 0.15 {}
+T {Level shifter AZ (VDDD) -> AZH (VDDA) for the switch gates. ML1 sources 1 uA (PTAT) into AZX, ML2 (AZ) sinks it while AZ = 1: AZX low, AZH = VDDA. 1 uA flows only while AZ = 1 (1 us in 12); no current otherwise, none in PD.} -600 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=ML1 l=3u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l53 lab=VDDA}
+C {lab_pin.sym} 20 1530 0 0 {name=l54 lab=AZX}
+C {lab_pin.sym} -20 1500 0 0 {name=l55 lab=IBIAS}
+C {lab_pin.sym} 20 1500 0 0 {name=l56 lab=VDDA}
+T {ML1: 1 uA pull-up, a copy of MV (2 fingers of MB's 0.5u/3u): AZX rises in about 30 ns after AZ falls (15 fF), so the switches open 20-40 ns after SMP_T falls, with the top plates already floating and 500 ns before SMP_B} 40 1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1700 0 0 {name=ML2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=l57 lab=AZX}
+C {lab_pin.sym} 20 1730 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} -20 1700 0 0 {name=l59 lab=AZ}
+C {lab_pin.sym} 20 1700 0 0 {name=l60 lab=VSS}
+T {ML2: hv NMOS on AZ (1.08 V at ss -40 C: about 70 k in triode), holds AZX below 0.1 V against ML1's 1 uA; hv, since AZX swings to VDDA} 40 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1500 0 0 {name=ML3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1470 0 0 {name=l61 lab=VDDA}
+C {lab_pin.sym} 520 1530 0 0 {name=l62 lab=AZH}
+C {lab_pin.sym} 480 1500 0 0 {name=l63 lab=AZX}
+C {lab_pin.sym} 520 1500 0 0 {name=l64 lab=VDDA}
+T {ML3: inverter pull-up, AZH = VDDA while AZX is low; 1u/1u: the load is two 1u/0.45u gates (a few fF), L = 1u limits the crossing current while AZX ramps} 540 1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1700 0 0 {name=ML4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1670 0 0 {name=l65 lab=AZH}
+C {lab_pin.sym} 520 1730 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 480 1700 0 0 {name=l67 lab=AZX}
+C {lab_pin.sym} 520 1700 0 0 {name=l68 lab=VSS}
+T {ML4: inverter pull-down, opens S1/S2 within a ns once AZX passes its threshold: a fast turn-off splits the channel charge (about 4 fC) equally, common mode on both storage nodes (0.4 mV), which the latch ignores} 540 1680 0 0 0.15 0.15 {}
