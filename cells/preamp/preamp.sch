@@ -6,7 +6,7 @@ S {}
 E {}
 T {preamp: hv PMOS pair (wells at VDDA), PTAT tail, rppd loads to VSS, MIM band limit, and output offset storage on series caps. OUTP - OUTN = +A (INP - INN) - (stored).} -600 -1000 0 0 0.3 0.3 {}
 T {While AZ (= SMP_T, both inputs at VSS) is 1, OUTP and OUTN are pulled through S1/S2 and 16 k to VB, a replica of the output CM: CS1/CS2 store the pair offset A Vos.} -600 -960 0 0 0.2 0.2 {}
-T {The storage settles within each 1 us with SMP_T = 1 (about 110 ns: 16 k + the switch on 6 pF, 9 time constants), so nothing of the previous conversion's last state (the latch's kickback) is kept; S1/S2 get their gate from VDDA (level shifter ML1-ML4).} -600 -930 0 0 0.2 0.2 {}
+T {The storage loop is RS + switch + the load R1/R2 in series with CS: tau 190-280 ns (was 1.6 us), 3.6-5 tau in the 1 us with SMP_T = 1, so 0.5-2.7% of a difference left on the floating nodes by the previous conversion (the latch's last kickback) survives, was 53%. S1/S2 get their gate from VDDA (level shifter ML1-ML4).} -600 -930 0 0 0.2 0.2 {}
 T {Sizes from private decks (build/x, fast 85 C): A = 8.1-9.5; tau 32-46 ns; input C 0.09-0.31 pF a side; noise 24.5 uV (decision) and 7 uV (stored sample) at the input; 44 uA with the 5 uA bias leg.} -600 -900 0 0 0.2 0.2 {}
 T {IBIAS = 0 (PD): the diode MB pulls IBIAS to VDDA, tail, VB and ML1 off, outputs to VSS through the loads; SMP_T is 1 in PD, so ML2 holds AZX low, AZH = VDDA and the switches hold OUTP/OUTN at VB = 0: nothing floats.} -600 -870 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -820 0 0 {name=p_VDDA lab=VDDA}
@@ -102,7 +102,7 @@ T {S2: matched to S1} 540 980 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RS1 w=0.5u l=31u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l49 lab=SN}
 C {lab_pin.sym} 0 1230 0 0 {name=l50 lab=VB}
-T {RS1: 16 k rppd (62 squares): with the switch, tau about 110 ns on CS, 9 tau in the 1 us of SMP_T (250 k kept half the last conversion's kickback: drift_decisions); still 2-3x the preamp's tau, so the stored sample is its noise band-limited (noise bench: stored_uv)} 40 1180 0 0 0.15 0.15 {}
+T {RS1: 16 k rppd (62 squares). The load (20 k) is in the storage loop too, so tau = (RS + Ron + R1) CS: 16 k leaves 2.7% of a kick at ss -40 C after 1 us (8 k: 1.1%, 4 k: 0.7%; 250 k: 53%, drift_decisions); the stored noise sample grows as RS falls (fast 85 C: 7.0 uV with 250 k, 10.5 uV with 16 k), so 16 k} 40 1180 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 500 1200 0 0 {name=RS2 w=0.5u l=31u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 1170 0 0 {name=l51 lab=SP}
 C {lab_pin.sym} 500 1230 0 0 {name=l52 lab=VB}
