@@ -6,7 +6,7 @@ S {}
 E {}
 T {preamp: hv PMOS pair (wells at VDDA), PTAT tail, rppd loads to VSS, MIM band limit, and output offset storage on series caps. OUTP - OUTN = +A (INP - INN) - (stored).} -600 -1000 0 0 0.3 0.3 {}
 T {While AZ (= SMP_T, both inputs at VSS) is 1, OUTP and OUTN are pulled through S1/S2 and 16 k to VB, a replica of the output CM: CS1/CS2 store the pair offset A Vos.} -600 -960 0 0 0.2 0.2 {}
-T {The storage loop is RS + switch + the load R1/R2 in series with CS: tau 190-280 ns (was 1.6 us), 3.6-5 tau in the 1 us with SMP_T = 1, so 0.5-2.7% of a difference left on the floating nodes by the previous conversion (the latch's last kickback) survives, was 53%. S1/S2 get their gate from VDDA (level shifter ML1-ML4).} -600 -930 0 0 0.2 0.2 {}
+T {The storage loop is RS + switch + the load R1/R2 in series with CS: tau 190-280 ns (was 1.6 us), 3.6-5 tau in the 1 us with SMP_T = 1, so 0.5-2.7% of a difference left on the floating nodes by the previous conversion (the latch's last kickback) survives, was 53%. S1/S2 get their gate from VDDA (level shifter ML1-ML4). SMP_B rises 0.5 us into the window: SE shorts the inputs so its kick is not stored.} -600 -930 0 0 0.2 0.2 {}
 T {Sizes from private decks (build/x, fast 85 C): A = 8.1-9.5; tau 32-46 ns; input C 0.09-0.31 pF a side; noise 24.5 uV (decision) and 7 uV (stored sample) at the input; 44 uA with the 5 uA bias leg.} -600 -900 0 0 0.2 0.2 {}
 T {IBIAS = 0 (PD): the diode MB pulls IBIAS to VDDA, tail, VB and ML1 off, outputs to VSS through the loads; SMP_T is 1 in PD, so ML2 holds AZX low, AZH = VDDA and the switches hold OUTP/OUTN at VB = 0: nothing floats.} -600 -870 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -820 0 0 {name=p_VDDA lab=VDDA}
@@ -132,3 +132,9 @@ C {lab_pin.sym} 520 1730 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 480 1700 0 0 {name=l67 lab=AZX}
 C {lab_pin.sym} 520 1700 0 0 {name=l68 lab=VSS}
 T {ML4: inverter pull-down, opens S1/S2 within a ns once AZX passes its threshold: a fast turn-off splits the channel charge (about 4 fC) equally, common mode on both storage nodes (0.4 mV), which the latch ignores} 540 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=SE l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l69 lab=INP}
+C {lab_pin.sym} 1020 30 0 0 {name=l70 lab=INN}
+C {lab_pin.sym} 980 0 0 0 {name=l71 lab=AZ}
+C {lab_pin.sym} 1020 0 0 0 {name=l72 lab=VSS}
+T {SE: INP to INN while AZ = 1 (both top plates at VSS), about 100 Ohm. SMP_B rises inside the storage window: the bottoms fall 0.67 V from the references to the input and the top plates, each held by a 0.9 k top switch, spike apart by up to 17 mV for 40 ns (code dependent); the pair passed that into its storage loop, whose slow mode (RS + R1) CS is 270 ns, and stored -3.3 to +6.3 mV at the latch: drift_decisions 8.7 LSB at slow 85 C. With SE 0.9 LSB. 20u: 40u made it worse (its own injection); costs 0.14% of alpha (about 10 fF a side). Off in conversion: both ends at the top-plate CM (0.36-0.75 V), Vgs <= -0.36 V} 1040 -20 0 0 0.15 0.15 {}
