@@ -13,7 +13,7 @@
 *   a slow offset and is left out. The offset storage adds a term (C2): the sample the storage caps keep
 *   when SMP_T falls, .noise with AZ = 1 and the inputs at VSS of (OUTP - OUTN) - k (OP - ON) (charge
 *   conservation on the storage nodes; k the AZ = 0 ratio), over the same gain: the preamp's noise
-*   averaged by the 1.5 us storage time constant and the kT/C of the 6 pF storage caps. It is counted as
+*   band-limited by the storage loop (about 250 ns) and the kT/C of the 6 pF storage caps. It is counted as
 *   independent of the decision-time noise (their flicker parts are correlated and cancel in fact).
 * - D: the latch's evaluation-phase input stage, linearised (DR-11): the StrongARM has no operating
 *   point in reset (zero gain) or in evaluation (latched or metastable), so the bench copies its input
