@@ -113,7 +113,7 @@ C {lab_pin.sym} 20 1470 0 0 {name=l53 lab=VDDA}
 C {lab_pin.sym} 20 1530 0 0 {name=l54 lab=AZX}
 C {lab_pin.sym} -20 1500 0 0 {name=l55 lab=IBIAS}
 C {lab_pin.sym} 20 1500 0 0 {name=l56 lab=VDDA}
-T {ML1: 1 uA pull-up, a copy of MV (2 fingers of MB's 0.5u/3u): AZX rises in about 30 ns after AZ falls (15 fF), so the switches open 20-40 ns after SMP_T falls, with the top plates already floating and 500 ns before SMP_B} 40 1480 0 0 0.15 0.15 {}
+T {ML1: 1 uA pull-up, a copy of MV (2 fingers of MB's 0.5u/3u): the switches open 12-21 ns after AZ falls (simulated over the corners at -40/27/85 C; 1 ns to close), with the top plates already floating and 500 ns before SMP_B falls} 40 1480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1700 0 0 {name=ML2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l57 lab=AZX}
 C {lab_pin.sym} 20 1730 0 0 {name=l58 lab=VSS}
