@@ -76,37 +76,44 @@ as at the locked fast corner): a budget of the plan, not a row; the active-power
 All met. Before the references opened with SMP_T (the same day, same commands) the lowest top plate
 was -0.19 to -0.24 V at these six crossings.
 
-## latch: bench `latch` (the weak-tail latch of 2026-12-20, inputs at VB + 30 mV)
+## latch: bench `latch` (TAIL held at VSS in reset: the latch of the second front-end change, 2026-12-20)
 
-| Corner | decides 10 uV (<= 100 ns) | all four signs right | reset current | energy a decision |
-|---|---|---|---|---|
-| ss_hot | 68.0 ns | yes | 4.7 nA | 2.48 pJ |
-| ff_cold | 15.0 ns | yes | 2.8 nA | 3.58 pJ |
-| ff_hot_lowv | 34.8 ns | yes | 18.4 nA | 2.41 pJ |
-| ss_cold_highv | 22.2 ns | yes | 2.2 nA | 3.84 pJ |
-| ss_bcs | 39.2 ns | yes | 2.3 nA | 2.12 pJ |
-| ff_wcs | 23.5 ns | yes | 21.8 nA | 4.30 pJ |
+| Corner | decides 10 uV (<= 100 ns) | all four signs right | reset current |
+|---|---|---|---|
+| ss_hot | 68.6 ns | yes | 1.4 nA |
+| ff_cold | 15.2 ns | yes | 1.0 nA |
+| ff_hot_lowv | 35.2 ns | yes | 15.8 nA |
+| ss_cold_highv | 22.5 ns | yes | 0.14 nA |
+| ss_bcs | 39.7 ns | yes | 0.10 nA |
+| ff_wcs | 23.8 ns | yes | 19.5 nA |
 
-All met; ss_hot is the slowest (68 ns of the 100 ns budget: the weak tail at low VDDD and 85 C).
+All met; ss_hot is the slowest (69 ns of the 100 ns budget: the weak tail at low VDDD and 85 C). Holding
+TAIL at VSS costs 0.3-0.6 ns against the first table of this latch (68.0 / 15.0 / 34.8 / 22.2 / 39.2 /
+23.5 ns).
 
-## preamp: bench `preamp` (offset storage, 400/0.5 um pair, of 2026-12-20)
+## preamp: bench `preamp` (storage through 16 k and VDDA-gated switches, inputs shorted while storing; 2026-12-20)
 
-| Corner | settle error 450 ns after a full step (+-5 uV) | gain | tau | loads' CM | pair Vsd (>= 0.1 V) | VDDA current |
+The bench stores the offset first (AZ = 1 until 0.3 us), applies a -100 mV trial at a common mode of
+0.5 V, then the full step, as the converter does (docs/failures.md, front end 9).
+
+| Corner | settle error 450 ns after a full step (+-5 uV) | gain | tau | stored sample at the input | pair Vsd (>= 0.1 V) | VDDA current |
 |---|---|---|---|---|---|---|
-| ss_hot | **24.7 uV (missed)** | 4.90 | 47.5 ns | 0.419 V | 0.52 V | 52.5 uA |
-| ff_cold | 1.1 uV | 7.75 | 30.6 ns | 0.220 V | 1.03 V | 34.3 uA |
-| ff_hot_lowv | **17.2 uV (missed)** | 8.09 | 31.5 ns | 0.343 V | 0.68 V | 52.6 uA |
-| ss_cold_highv | 2.5 uV | 9.13 | 44.3 ns | 0.268 V | 1.10 V | 34.2 uA |
-| ss_bcs | 0.07 uV | 7.59 | 31.2 ns | | 1.03 V | 34.2 uA |
-| ff_wcs | **16.3 uV (missed)** | 9.72 | 44.7 ns | | 0.71 V | 52.6 uA |
+| ss_hot | 4.26 uV | 9.54 | 45.7 ns | 8.9 uV | 0.70 V | 52.5 uA |
+| ff_cold | 0.03 uV | 7.75 | 30.6 ns | 8.7 uV | 1.03 V | 34.3 uA |
+| ff_hot_lowv | 0.05 uV | 8.09 | 31.5 ns | 10.5 uV | 0.68 V | 52.6 uA |
+| ss_cold_highv | 2.57 uV | 9.13 | 44.3 ns | 7.4 uV | 1.10 V | 34.2 uA |
+| ss_bcs | 0.03 uV | 7.59 | 31.2 ns | 9.0 uV | 1.03 V | 34.2 uA |
+| ff_wcs | 3.39 uV | 9.72 | 44.7 ns | 8.6 uV | 0.71 V | 52.6 uA |
 
-`preamp_settle` misses at every hot crossing (it is 4.998 uV at the locked fast corner, at its
-limit): the latch held in reset lets its floating TAIL follow the lower input and couples unequally into
-the storage nodes (docs/failures.md, front end 7), more at 85 C. At ss_hot the gain also falls to 4.9
-(the PTAT tail and wcs rppd loads lift the output CM to 0.42 V, against 0.40 V designed at 27 C). Kept as
-a row, `preamp_settle_hot` (the locked corners at 85 C), on the pending list.
+All met; the row `preamp_settle_hot` (the locked corners at 85 C) met too: 0.57 / 4.26 / 0.04 uV at typ /
+slow / fast. ss_hot is 4.26 uV of the 5: the preamp's own settling (tau 46 ns), no longer the latch.
+The first table of this preamp (the same crossings before the change) missed at the three hot ones,
+16-25 uV; of those figures most was the bench: its step started from an operating point with the storage
+nodes floating, which at ss_hot failed and fell back to a transient one (gain 4.9 there).
 
 ## The noise estimate: bench `noise` (judged at 85 C, so each crossing is run at 85 C)
+Run with the first storage (250 k, 1.5 us); not re-run after the storage change, which added about 1 uV
+at each locked corner (46.5 / 43.5 / 50.3 uV at typ / slow / fast against 45.5 / 42.4 / 49.3).
 
 | Corner | estimate (<= 70 uV) | kT/C | C_side | alpha_diff |
 |---|---|---|---|---|

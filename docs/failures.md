@@ -232,3 +232,24 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    showed why: the latch-side difference of the storage caps wandered by 21 mV between decisions with the
    same input (the stored offset moved from decision to decision: entry 7's memory, worse at 85 C), while
    the preamp's own output offset during storage stayed within 0.3 mV. Mended with entry 7's fix (below).
+9. Entry 7 mended, and `preamp_settle_hot`. (a) Storage: the switches S1/S2 take their gate from VDDA
+   through a small level shifter in the preamp, and RS is 16 kOhm rppd (was 250 k rhigh). With the load
+   in the loop, tau = (RS + Ron + R1) CS = 190-280 ns, and a previous difference falls to 0.5-2.7% after
+   the 1 us window (was 53%). Alone this made drift_decisions worse (4.6 / 8.7 / 3.0 LSB). Cause: SMP_B
+   rises half a clock into the SMP_T window; the top plates, each held by its reset switch, spike apart
+   by up to 17 mV for 40 ns, depending on the code, and the fast storage kept -3.3 to +6.3 mV of it at
+   the latch where the slow one had averaged it. Fix: SE, an lv NMOS 20u/0.13u from INP to INN while AZ
+   = 1. drift_decisions 0.74 / 1.06 / 1.16 LSB (typ / slow / fast, `signoff sim ... drift --samples
+   0`); noise +1 uV; the gain between the two common modes differs by 0.1% (was 0.01%). (b)
+   preamp_settle_hot was mostly the bench: its step started from the AZ = 0 operating point, where the
+   storage nodes float at their leakage balance; at slow 85 C that point failed and ngspice fell back to
+   a transient one at the -100 mV start (gain 4.9, OUTN at -0.25 V). Fix: the bench stores before the
+   step, as the converter does, and the latch holds TAIL at VSS in reset (MR5): 0.04-4.26 uV at the
+   three corners, at 85 C and at six crossings.
+10. Q1's self-heating stall (seen before as sample 6 of the drift bench at -40 C, 44 us): mismatch sample
+   3 stopped at 85 C, 16 us, with 'temperature limiting function received NaN', then 'timestep too
+   small' in the core's Q1, once the step options changed (xtrtol 14). Cause: VP carried 1.6 fF of its
+   own, so a kick through the reference buffer's input moved it freely within a Newton step. Fix: 1 pF
+   MIM on VP and on VN in the top level. A private 17 us run of that case (sample 3, 85 C, xtrtol 14)
+   went through with the caps, and with the npn13G2's self-heating switched off, and stopped without
+   either; so the step options can be tried again (not yet done).
