@@ -28,13 +28,6 @@ xls   VDDA_LS VDDD_LS VSS PD PD_HV PDB_HV ls_up
 xbias VDDA_BIAS VSS PD_HV PDB_HV VP VN IB_BUFP IB_BUFN IB_PRE ptat_bias
 * the nine npn13G2: VP - VN = dVBE, with its TC correction
 xcore VP VN VSS ptat_core
-* 1 pF on each core node (25.8 x 25.8 um MIM, beside the drawn core): VP had 1.6 fF of its own, so a
-* kick through the reference buffer's input moved it freely and the Newton steps of Q1 (npn13G2 with
-* self-heating) ran into NaN ('temperature limiting function received NaN', then 'timestep too small':
-* drift, mismatch sample 3 at 85 C, 16 us; with these caps the same run goes through). tau = 1 pF x
-* (26 k + RA) is about 30 ns: wake and the reference's settling are not moved
-xcvp VP VSS cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xcvn VN VSS cap_cmim w=25.8e-6 l=25.8e-6 m=1
 * one unity-gain buffer for each reference node
 xbufp VDDA_BUFP VSS VP VREFP IB_BUFP PDB_HV ref_buf
 xbufn VDDA_BUFN VSS VN VREFN IB_BUFN PDB_HV ref_buf
