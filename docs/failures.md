@@ -246,10 +246,12 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    a transient one at the -100 mV start (gain 4.9, OUTN at -0.25 V). Fix: the bench stores before the
    step, as the converter does, and the latch holds TAIL at VSS in reset (MR5): 0.04-4.26 uV at the
    three corners, at 85 C and at six crossings.
-10. Q1's self-heating stall (seen before as sample 6 of the drift bench at -40 C, 44 us): mismatch sample
-   3 stopped at 85 C, 16 us, with 'temperature limiting function received NaN', then 'timestep too
-   small' in the core's Q1, once the step options changed (xtrtol 14). Cause: VP carried 1.6 fF of its
-   own, so a kick through the reference buffer's input moved it freely within a Newton step. Fix: 1 pF
-   MIM on VP and on VN in the top level. A private 17 us run of that case (sample 3, 85 C, xtrtol 14)
-   went through with the caps, and with the npn13G2's self-heating switched off, and stopped without
-   either; so the step options can be tried again (not yet done).
+10. Open: Q1's self-heating stall (seen before as sample 6 of the drift bench at -40 C, 44 us). With the
+   step option xtrtol 14, mismatch sample 3 stopped at 85 C, 16 us ('temperature limiting function
+   received NaN', then 'timestep too small' in the core's Q1). VP carries 1.6 fF of its own. Tried: 1 pF
+   MIM on VP and VN in the top level; a private 17 us run of that case went through with them (and with
+   the npn13G2's self-heating off), but the typ bench then stopped in Q1 at 0.37 us of its supply ramp
+   (private 2 us runs: no caps, 0.2 pF caps and self-heating off all went through). With the stored-offset
+   front end of entry 9 the sample-3 case went through without any cap (private run, 85 C, 17 us), so the
+   caps were taken out again. Not mended: the stall moves with the time steps (tool notes: npn13G2
+   self-heating stalls at zero current or cold), so no step option is changed.
