@@ -28,9 +28,18 @@ xls   VDDA_LS VDDD_LS VSS PD PD_HV PDB_HV ls_up
 xbias VDDA_BIAS VSS PD_HV PDB_HV VP VN IB_BUFP IB_BUFN IB_PRE ptat_bias
 * the nine npn13G2: VP - VN = dVBE, with its TC correction
 xcore VP VN VSS ptat_core
+* 8 kOhm (rppd 0.5/16 um) from each core node to its buffer's input: the buffer's input pair (WL 5000
+* um2, some 20 pF of gate) hangs on the core's diode node, and the trial kicks reach it through the
+* pair's tail. The drift bench's mismatch samples 1, 4 and 7 stopped in the core's Q1 at falling clock
+* edges ('timestep too small', 2026-12-20) with VP moving only 0.15 mV; with the resistor the two cases
+* rerun privately (sample 1 at -40 C, 14 us; sample 4 at 85 C, 53 us) and the typ bench's start-up went
+* through. No DC flows into the gate, so VREF is unchanged; the core node's time constant grows by about
+* a third (26 k + 8 k)
+xrfp VP VPF VSS rppd w=0.5e-6 l=16e-6 m=1 b=0
+xrfn VN VNF VSS rppd w=0.5e-6 l=16e-6 m=1 b=0
 * one unity-gain buffer for each reference node
-xbufp VDDA_BUFP VSS VP VREFP IB_BUFP PDB_HV ref_buf
-xbufn VDDA_BUFN VSS VN VREFN IB_BUFN PDB_HV ref_buf
+xbufp VDDA_BUFP VSS VPF VREFP IB_BUFP PDB_HV ref_buf
+xbufn VDDA_BUFN VSS VNF VREFN IB_BUFN PDB_HV ref_buf
 * C_dec about 4 pF on each reference (DR-10: with gm >= 100 uS, tau <= 40 ns); 51.6 x 51.6 um MIM
 xcdp VREFP VSS cap_cmim w=51.6e-6 l=51.6e-6 m=1
 xcdn VREFN VSS cap_cmim w=51.6e-6 l=51.6e-6 m=1

@@ -151,36 +151,52 @@ with best-case passives and the reverse): docs/crossed-corners.md, with the comm
   cells/cdac/cdac_gen.py.
 - **The preamplifier stores its offset** (FR-2): while SMP_T = 1 both inputs sit at VSS, and its
   outputs, through 6 pF series capacitors, are pulled to VB (the latch's input level) through hv
-  switches and 250 kOhm. So its pair can be small (400/0.5 um hv PMOS, 0.1-0.3 pF a side, neutralised),
+  switches and 16 kOhm. So its pair can be small (400/0.5 um hv PMOS, 0.1-0.3 pF a side, neutralised),
   alpha_diff is 0.95-0.99 instead of 0.52, and sigma(Vos) of the front end is 114 uV (a private
-  40-seed deck at typ). Gain 8.1-9.5, 44 uA from VDDA at typ. New port AZ on the preamp (= SMP_T).
+  40-seed deck at typ, with the first storage). Gain 8.1-9.5, 44 uA from VDDA at typ. New port AZ on
+  the preamp (= SMP_T). The storage must forget the previous conversion within the 1 us of SMP_T: with
+  250 kOhm (1.5 us) half of the last decision's kickback survived and codes sat 1-2 LSB off their
+  readings (row `drift_decisions`). Now the switches take their gate from VDDA through a level shifter
+  in the preamp (Ron 1-2 kOhm instead of 8-141 kOhm from VDDD), RS is 16 kOhm (tau 190-280 ns with the
+  load in the loop: 0.5-2.7% left after the window), and a 20/0.13 um switch shorts the preamp's inputs
+  while storing, because SMP_B rises inside the storage window and kicks the top plates apart by up to
+  17 mV for 40 ns (docs/failures.md, front end 9). Cost: about 1 uV of noise, and 0.1% of gain between
+  the two common modes.
 - **The latch integrates** for 16-57 ns on 0.73 pF with a weak tail (was 0.5 ns), so its noise over
-  the preamp's gain is 5-8 uV; it still decides 10 uV within 100 ns at every corner and crossing.
+  the preamp's gain is 5-8 uV; it still decides 10 uV within 100 ns at every corner and crossing. Its
+  TAIL is held at VSS in reset (floating, it followed the lower input and pulled the storage nodes apart).
 - **The d_cosim logic** is the same RTL; BN (= ~BP) is made in the top level for the cosimulation
   only, because ngspice's Verilator shim reads at most 32 bits of a vector (docs/failures.md).
 - **Benches start from zero** with the supplies ramped in 1 us and PD = 1 through the ramp: the
   self-biased loop has no unique operating point, and with every npn13G2 at zero current the operating
-  point failed. The whole-macro decks run with gmin = 1e-11 (Q1 with its emitter resistor stalled the
-  step otherwise).
+  point failed. Every bench runs with gmin = 1e-11, set once in the configuration's [spice] options (Q1
+  with its emitter resistor stalled the step otherwise; the block benches' figures move by less than
+  0.1 uV with it). Trapezoidal integration and larger step tolerances were tried for CI's time and not
+  taken: the top plates ring under trap, and every step change so far has moved Q1's self-heating stall
+  onto another run (the configuration's comment has the runs).
 
 ## Noise budget at fast, 85 C (FR-2)
 
-From `signoff sim signoff/mocshuntsar.toml noise --corner fast` (2026-12-20), the estimate the
-specification asks for: kT/C of the DAC plus the preamplifier's and the latch's .noise, referred to the
-DAC input with alpha_diff. The plan's target is 55 uV (the stretch SNDR needs about that), the row's
-limit 70 uV.
+From `signoff sim signoff/mocshuntsar.toml noise --corner fast --samples 0` on the front end with the
+16 kOhm storage (2026-12-20), the estimate the specification asks for: kT/C of the DAC plus the
+preamplifier's and the latch's .noise, referred to the DAC input with alpha_diff. The plan's target is
+55 uV (the stretch SNDR needs about that), the row's limit 70 uV.
 
-| Part | at the comparator input | at the DAC input (/ alpha 0.952) |
+| Part | at the comparator input | at the DAC input (/ alpha 0.950) |
 |---|---|---|
-| kT/C, C_side 6.32 pF, Cp 0.32 pF, larger of top plates at 0 V and at 0.5 V (FR-10) | | 40.6 uV |
-| preamp at a decision (gain 8.08) | 24.5 uV | 25.7 uV |
-| preamp's stored sample (storage kT/C and the averaged preamp noise) | 7.0 uV | 7.4 uV |
-| latch over the preamp's gain (65.9 uV / 8.08; integration 16 ns) | 8.2 uV | 8.6 uV |
-| comparator in all | 26.7 uV | 28.1 uV |
-| **estimate** | | **49.3 uV** |
-| reference buffers at full scale (FR-9, not part of the specification's estimate) | | 64.8 uV (with it: 81.5 uV) |
+| kT/C, C_side 6.32 pF, Cp 0.34 pF, larger of top plates at 0 V and at 0.5 V (FR-10) | | 40.9 uV |
+| preamp at a decision (gain 8.08) | 24.5 uV | 25.8 uV |
+| preamp's stored sample (storage kT/C and the preamp's noise in the storage loop's band) | 10.5 uV | 11.0 uV |
+| latch over the preamp's gain (65.5 uV / 8.08; integration 16 ns) | 8.1 uV | 8.5 uV |
+| comparator in all | 27.8 uV | 29.3 uV |
+| **estimate** | | **50.3 uV** |
+| reference buffers at full scale (FR-9, not part of the specification's estimate) | | 64.8 uV (with it: 82.0 uV) |
 
-At typ 45.5 uV (alpha 0.973), at slow 42.4 uV (alpha 0.993), same bench.
+At typ 46.5 uV (alpha 0.971), at slow 43.5 uV (alpha 0.990), same bench. With the first storage (250
+kOhm) the stored sample was 7.0 uV and the estimate 49.3 uV. The bench's operating point (AZ = 0) leaves
+the storage nodes at their leakage balance, 0.02 V, where the converter holds them near VB (0.27-0.42 V);
+the preamp's noise is taken at its own internal nodes, so this moves the estimate little, but the bench
+does not yet hold them at VB (not re-run).
 
 ## Layout of the project
 
