@@ -246,12 +246,16 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    a transient one at the -100 mV start (gain 4.9, OUTN at -0.25 V). Fix: the bench stores before the
    step, as the converter does, and the latch holds TAIL at VSS in reset (MR5): 0.04-4.26 uV at the
    three corners, at 85 C and at six crossings.
-10. Open: Q1's self-heating stall (seen before as sample 6 of the drift bench at -40 C, 44 us). With the
-   step option xtrtol 14, mismatch sample 3 stopped at 85 C, 16 us ('temperature limiting function
-   received NaN', then 'timestep too small' in the core's Q1). VP carries 1.6 fF of its own. Tried: 1 pF
-   MIM on VP and VN in the top level; a private 17 us run of that case went through with them (and with
-   the npn13G2's self-heating off), but the typ bench then stopped in Q1 at 0.37 us of its supply ramp
-   (private 2 us runs: no caps, 0.2 pF caps and self-heating off all went through). With the stored-offset
-   front end of entry 9 the sample-3 case went through without any cap (private run, 85 C, 17 us), so the
-   caps were taken out again. Not mended: the stall moves with the time steps (tool notes: npn13G2
-   self-heating stalls at zero current or cold), so no step option is changed.
+10. Q1's stall (seen before as sample 6 of the drift bench at -40 C, 44 us). In the CI run of 2026-12-20
+   with the front end of entry 9 (stopped once the cause was clear), drift mismatch samples 1, 4 and 7
+   stopped in the core's Q1 ('timestep too small', after 'temperature limiting function received
+   NaN') at 14.01, 53.03 and similar times: each 10-30 ns after a falling clock edge, when the trial
+   kicks reach the references. Not self-heating: a private rerun of sample 1 with the npn13G2's
+   self-heating off stopped at the same instant; VP moved only 0.15 mV around it (saved waveform). The
+   buffer's input pair (WL 5000 um2, some 20 pF of gate) hangs on the core's diode node and takes the
+   kicks through its tail. Tried: 1 pF on VP and VN (the sample-3 case at xtrtol 14 then ran, but the
+   typ bench stopped at 0.37 us of its supply ramp); 0.2 pF (ran all three cases); 8 kOhm rppd from each
+   core node to its buffer's input (ran the sample-1 and sample-4 cases and typ's start-up; wake at typ
+   21.5 us, VREF settled 2.9 us after release against 2.5). Kept: the resistor, which isolates the core
+   from the buffer rather than adding a capacitance that only moves the time steps. The whole CI run
+   shows whether it holds everywhere (README).
