@@ -259,3 +259,15 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    21.5 us, VREF settled 2.9 us after release against 2.5). Kept: the resistor, which isolates the core
    from the buffer rather than adding a capacitance that only moves the time steps. The whole CI run
    shows whether it holds everywhere (README).
+11. Open: offset after the 27 C zero reading misses in mismatch sample 8 (509 uV against 400; sample 7
+   394 uV), the row's third attempt. With the storage of entry 9 the search is clean (each threshold
+   moves smoothly: sample 8 at 0 V reads 790 / 710 / 610 uV at -40 / 27 / 85 C, at 0.2 V 590 / 510 /
+   430 uV; first CI run of 2026-12-20, stopped early). Both parts scale with the top plates' common-mode
+   move during conversion, alpha (VREF_cm - VIN_cm): about 0.8 V at -40 C and 0 V, 0.6 V at 0.2 V, less
+   at 85 C (VREF_cm is a VBE, CTAT). So the offset is a P/N difference of alpha (about 0.1% in this
+   sample) acting on that move, and it is CTAT, while the customer's code scale is PTAT: the worst shift
+   (zeroed at 27 C, 0.2 V; read at -40 C, 0 V) is 200 uV from the common mode and 300 uV from the
+   temperature. Not mended. To do: find which capacitance differs between the sides (the preamp's input
+   with its neutralisation, the top-plate switches, the array) with a mismatch sweep of the cdac and
+   preamp alone, or keep the top plates' common mode from moving (references centred on the input's
+   common mode).
