@@ -160,7 +160,7 @@ with best-case passives and the reverse): docs/crossed-corners.md, with the comm
   in the preamp (Ron 1-2 kOhm instead of 8-141 kOhm from VDDD), RS is 16 kOhm (tau 190-280 ns with the
   load in the loop: 0.5-2.7% left after the window), and a 20/0.13 um switch shorts the preamp's inputs
   while storing, because SMP_B rises inside the storage window and kicks the top plates apart by up to
-  17 mV for 40 ns (docs/failures.md, front end 9). Cost: about 1 uV of noise, and 0.1% of gain between
+  17 mV for 40 ns (docs/failures.md, "Reference core, benches and the whole macro", entry 9). Cost: about 1 uV of noise, and 0.1% of gain between
   the two common modes.
 - **The latch integrates** for 16-57 ns on 0.73 pF with a weak tail (was 0.5 ns), so its noise over
   the preamp's gain is 5-8 uV; it still decides 10 uV within 100 ns at every corner and crossing. Its
@@ -168,7 +168,7 @@ with best-case passives and the reverse): docs/crossed-corners.md, with the comm
 - **8 kOhm between each core node and its reference buffer's input** (top level). The buffer's input
   pair (WL 5000 um2, for DR-2's offset) hangs some 20 pF of gate on the core's diode node, and the trial
   kicks reach that node through the pair's tail; the drift bench's mismatch samples 1, 4 and 7 stopped
-  in the core's Q1 10-30 ns after clock edges (docs/failures.md, front end 10). The resistor isolates
+  in the core's Q1 10-30 ns after clock edges (docs/failures.md, "Reference core, benches and the whole macro", entry 10). The resistor isolates
   the core; no DC flows into the gate, so VREF is unchanged; VREF settles 2.9 us after release instead
   of 2.5 (wake at typ).
 - **The d_cosim logic** is the same RTL; BN (= ~BP) is made in the top level for the cosimulation

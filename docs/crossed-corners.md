@@ -94,7 +94,7 @@ TAIL at VSS costs 0.3-0.6 ns against the first table of this latch (68.0 / 15.0 
 ## preamp: bench `preamp` (storage through 16 k and VDDA-gated switches, inputs shorted while storing; 2026-12-20)
 
 The bench stores the offset first (AZ = 1 until 0.3 us), applies a -100 mV trial at a common mode of
-0.5 V, then the full step, as the converter does (docs/failures.md, front end 9).
+0.5 V, then the full step, as the converter does (docs/failures.md, "Reference core, benches and the whole macro", entry 9).
 
 | Corner | settle error 450 ns after a full step (+-5 uV) | gain | tau | stored sample at the input | pair Vsd (>= 0.1 V) | VDDA current |
 |---|---|---|---|---|---|---|

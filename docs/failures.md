@@ -171,7 +171,8 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
 6. After a full step the storage nodes drifted by mV at fast, 85 C (settle error 158-1289 uV). Cause:
    OUTN swings to about VB - 0.43 V = -0.06 V, where the lv NMOS switch (gate at VSS) conducts
    subthreshold. Fix: hv NMOS switches (VDDD on the gate is enough with 250 k in series).
-7. Open: what is left of that drift comes from the latch held in reset, whose TAIL floats and follows
+7. Mended since (section "Reference core, benches and the whole macro", entry 9): what is left of that
+   drift comes from the latch held in reset, whose TAIL floats and follows
    the lower input slowly (leakage against subthreshold current), coupling unequally into the two
    storage nodes: 4-5 uV after a full step at fast with 6 pF (2.3 uV with a plain 80 fF load; 1.3 uV
    with 6 pF). Tried and worse: TAIL pulled to VSS in reset (2.8 mV: gate current of the thin-oxide pair
@@ -215,7 +216,7 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    first comparator front end; a private run of the same conversion alone decided right (its bit-3
    residue was +0.16 mV). Seen before the reference-charge fix (4) and the new front end; re-run since:
    see the README's results.
-7. Open: with the stored-offset front end the drift bench's codes sit 1-2 LSB off its sub-LSB readings
+7. Mended since (entry 9): with the stored-offset front end the drift bench's codes sit 1-2 LSB off its sub-LSB readings
    (row drift_decisions, 2.75 LSB at typ). A private 48 us run at typ, 27 C, with the top plates and the
    storage nodes saved at every decision: within one conversion the latch-input offset is constant, but
    it is -0.1, -0.8 and -1.2 mV in three conversions after -4, 0 and +4 A (about 130 uV at the DAC
