@@ -28,18 +28,19 @@ xls   VDDA_LS VDDD_LS VSS PD PD_HV PDB_HV ls_up
 xbias VDDA_BIAS VSS PD_HV PDB_HV VP VN IB_BUFP IB_BUFN IB_PRE ptat_bias
 * the nine npn13G2: VP - VN = dVBE, with its TC correction
 xcore VP VN VSS ptat_core
-* 8 kOhm (rppd 0.5/16 um) from each core node to its buffer's input: the buffer's input pair (WL 5000
-* um2, some 20 pF of gate) hangs on the core's diode node, and the trial kicks reach it through the
-* pair's tail. The drift bench's mismatch samples 1, 4 and 7 stopped in the core's Q1 at falling clock
-* edges ('timestep too small', 2026-12-20) with VP moving only 0.15 mV; with the resistor the two cases
-* rerun privately (sample 1 at -40 C, 14 us; sample 4 at 85 C, 53 us) and the typ bench's start-up went
-* through. No DC flows into the gate, so VREF is unchanged; the core node's time constant grows by about
-* a third (26 k + 8 k)
-xrfp VP VPF VSS rppd w=0.5e-6 l=16e-6 m=1 b=0
-xrfn VN VNF VSS rppd w=0.5e-6 l=16e-6 m=1 b=0
+* 0.2 pF (11.5 x 11.5 um MIM) on each core node, which has 1.6 fF (VP) and 10 fF (VN) of its own. The
+* drift bench's mismatch samples 1, 4 and 7 stopped in Q1 ('timestep too small') 10-30 ns after clock
+* edges, when the trial kicks reach the core through the buffer's input pair (some 20 pF of gate; VP
+* moved 0.15 mV); not self-heating (it stopped with self-heating off too). Private reruns of sample 1
+* (-40 C) and sample 4 (85 C), and typ's start-up, went through with these caps. Tried and not kept:
+* 1 pF (typ stopped at 0.37 us of its supply ramp) and 8 kOhm in series with the buffer's input (the
+* cases ran, but VREF settled 10.9 us after release at slow instead of 3.7). The reference is not moved:
+* wake at slow with them, 3.7 us, the same as without
+xcvp VP VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
+xcvn VN VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
 * one unity-gain buffer for each reference node
-xbufp VDDA_BUFP VSS VPF VREFP IB_BUFP PDB_HV ref_buf
-xbufn VDDA_BUFN VSS VNF VREFN IB_BUFN PDB_HV ref_buf
+xbufp VDDA_BUFP VSS VP VREFP IB_BUFP PDB_HV ref_buf
+xbufn VDDA_BUFN VSS VN VREFN IB_BUFN PDB_HV ref_buf
 * C_dec about 4 pF on each reference (DR-10: with gm >= 100 uS, tau <= 40 ns); 51.6 x 51.6 um MIM
 xcdp VREFP VSS cap_cmim w=51.6e-6 l=51.6e-6 m=1
 xcdn VREFN VSS cap_cmim w=51.6e-6 l=51.6e-6 m=1

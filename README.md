@@ -71,7 +71,7 @@ on signoff/pending with their figures.
 | Wake-up from PD release, both supply orders (<= 25 us) | wake.wake_us | 21.5 us | 21.5 us | 21.5 us | |
 | Power-down current, fast 85 C (<= 2 uA) | pd.pd_current_ua | | | 1.37 uA (logic cells 1.29, cdac 0.05, latch 0.02; VDDA 2.3 nA) | |
 | Every collector below 1.5 V at VDDA 3.6 V | collector.vc_max_v | 0.878 V | 1.014 V | 0.741 V | |
-| Model drift agreement (<= 0.3 pp) | model.drift_agreement_pp | not built (the model is issue 3) | | | |
+| Model drift agreement (<= 0.3 pp) | model.drift_agreement_pp | not built (the model is issue 8) | | | |
 | SNDR >= 54 dB, INL +-1 LSB (stretch) | model.sndr_db, model.inl_lsb | not built | | | |
 
 More from the same run: alpha_diff 0.973 / 0.986 / 0.955 and VREF 53.08 / 53.35 / 52.60 mV in the

@@ -43,4 +43,4 @@ on 2026-12-20, and "CI" figures from the whole `signoff run` of `.ci/run` on a c
 | FR-8 the top plates dip when SMP_B rises | the references open with SMP_T too, so the bottoms float while the tops reset and move little when SMP_B connects the inputs; cdac prints vtop_min_v, row `cdac_vtop_min` (>= -0.3 V) | `cdac`: -2.3 / -1.9 / -2.7 mV (typ / slow / fast); -0.19 to -0.24 V at six crossings before that change (docs/crossed-corners.md) | handled |
 | FR-9 the reference buffers' noise is outside the estimate | `noise` prints refbuf_fs_uv (the two buffers at full scale, sqrt(1.7 kT / 4 pF) each at 85 C) and the estimate with it, unjudged | `noise`: 64.8 uV at full scale; 81.5 uV with the estimate at fast | handled (printed, as the specification's estimate excludes it) |
 | FR-10 kT/C is read with the top plates at 0.5 V | `noise` reads Cp with the top plates at 0 V (sampling) and at 0.5 V (conversion) and judges the larger | `noise` at fast: 40.59 / 40.53 uV | handled |
-| FR-11 LATCH is a gated clock | the routed flow's timing must show it | the OpenROAD flow (issue 3) | later (signoff/pending, flow) |
+| FR-11 LATCH is a gated clock | the routed flow's timing must show it | the OpenROAD flow (issue 8) | later (signoff/pending, flow) |
