@@ -165,12 +165,11 @@ with best-case passives and the reverse): docs/crossed-corners.md, with the comm
 - **The latch integrates** for 16-57 ns on 0.73 pF with a weak tail (was 0.5 ns), so its noise over
   the preamp's gain is 5-8 uV; it still decides 10 uV within 100 ns at every corner and crossing. Its
   TAIL is held at VSS in reset (floating, it followed the lower input and pulled the storage nodes apart).
-- **8 kOhm between each core node and its reference buffer's input** (top level). The buffer's input
-  pair (WL 5000 um2, for DR-2's offset) hangs some 20 pF of gate on the core's diode node, and the trial
-  kicks reach that node through the pair's tail; the drift bench's mismatch samples 1, 4 and 7 stopped
-  in the core's Q1 10-30 ns after clock edges (docs/failures.md, "Reference core, benches and the whole macro", entry 10). The resistor isolates
-  the core; no DC flows into the gate, so VREF is unchanged; VREF settles 2.9 us after release instead
-  of 2.5 (wake at typ).
+- **0.2 pF on each core node** (top level). The drift bench's mismatch samples 1, 4 and 7 stopped in
+  the core's Q1 10-30 ns after clock edges, when the trial kicks reach the core through the buffer's
+  input pair (docs/failures.md, "Reference core, benches and the whole macro", entry 10). 8 kOhm in
+  series with the buffer's input also cured those runs but slowed the reference's recovery from the
+  kicks (VREF settled 10.9 us after release at slow instead of 3.7); 1 pF stopped typ's start-up.
 - **The d_cosim logic** is the same RTL; BN (= ~BP) is made in the top level for the cosimulation
   only, because ngspice's Verilator shim reads at most 32 bits of a vector (docs/failures.md).
 - **Benches start from zero** with the supplies ramped in 1 us and PD = 1 through the ramp: the
@@ -178,7 +177,7 @@ with best-case passives and the reverse): docs/crossed-corners.md, with the comm
   point failed. Every bench runs with gmin = 1e-11, set once in the configuration's [spice] options (Q1
   with its emitter resistor stalled the step otherwise; the block benches' figures move by less than
   0.1 uV with it). Trapezoidal integration and larger step tolerances were tried for CI's time and not
-  taken: the top plates ring under trap, and every step change so far has moved Q1's self-heating stall
+  taken: the top plates ring under trap, and every step change so far has moved Q1's stall
   onto another run (the configuration's comment has the runs).
 
 ## Noise budget at fast, 85 C (FR-2)
