@@ -79,7 +79,7 @@ MSB decision 0.0009 LSB at most, settled codes -1.21 / -0.91 / -0.93 LSB from th
 `dead_startup` failed `core_loop` at every corner (the fault check passed); signoff/ptat_core.toml:
 SIGNOFF PASS. The typ conversion's -1.2 LSB (it was -0.2 before the storage change) is a gain error of
 about 0.13%: the switch that shorts the preamp's inputs while storing loads the top plates (alpha_diff
-0.971 against 0.973); the 27 C correction removes it, and the gain-drift rows are met.
+0.970 against 0.973); the 27 C correction removes it, and the gain-drift rows are met.
 
 Blocks (own rows and the plan's budgets), from `signoff sim signoff/mocshuntsar.toml BENCH --corner C`
 on 2026-12-20; the latch's and the preamp's after the storage change, from the CI run above:

@@ -260,8 +260,8 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    every run with it, but VREF then settled 10.9 us after release at slow instead of 3.7, and at typ it
    sat up to 203 uV off at a decision: the resistor slows the core node's recovery from the kicks).
    Kept: 0.2 pF MIM on VP and VN, which leaves wake at slow at 3.7 us (private run). The stall moves with
-   the time steps, so private reruns of three cases show the cure only for those; the third whole CI run
-   of that day is the check (README).
+   the time steps, so private reruns of three cases show the cure only for those; in the third whole CI
+   run of that day (59 minutes, every bench at every corner and sample) no run stopped.
 11. Open as a sensitivity (the row is met): in the first CI run of 2026-12-20 (stopped early) the offset
    after the 27 C zero reading read 509 uV in mismatch sample 8 against 400 (sample 7: 394 uV). With
    the storage of entry 9 the search is clean (sample 8 at 0 V: 790 / 710 / 610 uV at -40 / 27 / 85 C;
@@ -270,7 +270,8 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    (VREF_cm is a VBE, CTAT). So that offset is a P/N difference of alpha (about 0.1% in that draw)
    acting on the move; it is CTAT while the customer's code scale is PTAT, and the worst shift (zeroed
    at 27 C, 0.2 V; read at -40 C, 0 V) was 200 uV from the common mode and 300 uV from the temperature.
-   Each change of the netlist draws the samples anew (fixed seeds, other devices): in the later whole
-   runs every sample met the row (README). To do: find which capacitance differs between the sides
+   Each change of the netlist draws the samples anew (fixed seeds, other devices): in the second whole
+   run every sample met the row (34-297 uV), in the third two missed (439 and 441 uV; sample 1: 750 /
+   690 / 610 uV at 0 V and 610 / 530 / 470 uV at 0.2 V, the same pattern). To do: find which capacitance differs between the sides
    (the preamp's input with its neutralisation, the top-plate switches, the array) with a mismatch
    sweep of cdac and preamp alone, or keep the top plates' common mode from moving.
