@@ -10,7 +10,7 @@
 .include build/logic/sar_ctrl.spice
 
 * ---- Options ----
-.option method=gear reltol=1e-4
+* integration (gear), reltol and gmin: in the configuration's [spice] options, with their reasons
 
 * ---- Parameters ----
 * no current in the shunt; its low end at 0.1 V

@@ -10,8 +10,7 @@
 .include build/logic/sar_ctrl.spice
 
 * ---- Options ----
-* gmin 1e-11: in the configuration's [spice] options, with its reason
-.option method=gear reltol=1e-4
+* integration (gear), reltol and gmin: in the configuration's [spice] options, with their reasons
 
 * ---- Parameters ----
 * 1 us clock: one conversion is 12 cycles (83.3 kS/s)

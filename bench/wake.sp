@@ -18,8 +18,7 @@
 .include spice/mocshuntsar.spice
 
 * ---- Options ----
-* gmin 1e-11: in the configuration's [spice] options, with its reason
-.option method=gear reltol=1e-4
+* integration (gear), reltol and gmin: in the configuration's [spice] options, with their reasons
 
 * ---- Parameters ----
 * 1 us clock

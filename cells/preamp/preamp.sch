@@ -7,7 +7,7 @@ E {}
 T {preamp: hv PMOS pair (wells at VDDA), PTAT tail, rppd loads to VSS, MIM band limit, and output offset storage on series caps. OUTP - OUTN = +A (INP - INN) - (stored).} -600 -1000 0 0 0.3 0.3 {}
 T {While AZ (= SMP_T, both inputs at VSS) is 1, OUTP and OUTN are pulled through S1/S2 and 16 k to VB, a replica of the output CM: CS1/CS2 store the pair offset A Vos.} -600 -960 0 0 0.2 0.2 {}
 T {The storage loop is RS + switch + the load R1/R2 in series with CS: tau 190-280 ns (was 1.6 us), 3.6-5 tau in the 1 us with SMP_T = 1, so 0.5-2.7% of a difference left on the floating nodes by the previous conversion (the latch's last kickback) survives, was 53%. S1/S2 get their gate from VDDA (level shifter ML1-ML4). SMP_B rises 0.5 us into the window: SE shorts the inputs so its kick is not stored.} -600 -930 0 0 0.2 0.2 {}
-T {Sizes from private decks (build/x, fast 85 C): A = 8.1-9.5; tau 32-46 ns; input C 0.09-0.31 pF a side; noise 24.5 uV (decision) and 7 uV (stored sample) at the input; 44 uA with the 5 uA bias leg.} -600 -900 0 0 0.2 0.2 {}
+T {From the preamp bench (signoff sim ... preamp at typ, slow and fast, 27 and 85 C; 2026-12-20, pair 200/0.75): A = 6.6-7.8; tau 31-46 ns; input C 0.25-0.36 pF a side; noise 20-29 uV at the input (a decision); 44 uA at 27 C with the 5 uA bias leg.} -600 -900 0 0 0.2 0.2 {}
 T {IBIAS = 0 (PD): the diode MB pulls IBIAS to VDDA, tail, VB and ML1 off, outputs to VSS through the loads; SMP_T is 1 in PD, so ML2 holds AZX low, AZH = VDDA and the switches hold OUTP/OUTN at VB = 0: nothing floats.} -600 -870 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -820 0 0 {name=p_VDDA lab=VDDA}
 C {iopin.sym} -560 -790 0 0 {name=p_VSS lab=VSS}
@@ -43,23 +43,23 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=CV model=cap_cmim w=25.8u l=25.8u
 C {lab_pin.sym} 1000 -230 0 0 {name=l15 lab=VB}
 C {lab_pin.sym} 1000 -170 0 0 {name=l16 lab=VSS}
 T {CV: 1 pF, holds VB while the switches share charge at the SMP_T edges} 1040 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=400u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.75u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} 20 30 0 0 {name=l18 lab=ON}
 C {lab_pin.sym} -20 0 0 0 {name=l19 lab=INP}
 C {lab_pin.sym} 20 0 0 0 {name=l20 lab=VDDA}
-T {M1: INP device, 400/0.5 um, wells at VDDA: the body effect lifts Vsg to 1.2-1.3 V, so the pair stays saturated (Vsd >= 0.8 V) with its inputs at VSS while the offset is stored, and gm/Id is 22 at 19 uA. WL 200 um2 (0.3 pF a side with neutralisation): offset is stored, not sized away} 40 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=M2 l=0.5u w=400u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M1: INP device, 200/0.75 um, wells at VDDA: the body effect lifts Vsg to 1.2-1.3 V, so the pair stays saturated (Vsd >= 0.78 V) with its inputs at VSS while the offset is stored. W and L from the kit's length mismatch (3 nm a device, whatever its size): the offset is stored at input CM 0 V and used at the conversion CM (0.4-0.8 V), and a pair of unequal L differs there in its gate charge (top plates apart, goes as W dl) and in its output conductance (goes as dl/L2). Front end alone, 10 samples, typ, at the storage nodes for a 0.61 V move: sigma 1970 uV at 400/0.5, 1290 at 200/0.5, 610 at 200/0.75, 440 at 200/1 (private runs fe, 2026-12-20); 200/1 missed preamp_settle_hot (5.2 uV at slow) and took noise to 56 uV at fast. Gain 6.6-7.5, input 0.25-0.36 pF a side with neutralisation} 40 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=M2 l=0.75u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l21 lab=TAIL}
 C {lab_pin.sym} 520 30 0 0 {name=l22 lab=OP}
 C {lab_pin.sym} 480 0 0 0 {name=l23 lab=INN}
 C {lab_pin.sym} 520 0 0 0 {name=l24 lab=VDDA}
 T {M2: INN device, matched to M1 (own instance); OP at its drain} 540 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CN1 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CN1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l25 lab=INP}
 C {lab_pin.sym} 0 230 0 0 {name=l26 lab=OP}
-T {CN1: neutralises the Miller part of M1: 0.11 pF (= Cgd of M1) from INP to the opposite drain; without it Cgd (1 + A) adds about 1.1 pF a side} 40 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CN2 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+T {CN1: neutralises the Miller part of M1: 55 fF (= Cgd of M1, its overlap goes with W) from INP to the opposite drain; without it Cgd (1 + A) adds about 0.5 pF a side} 40 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=CN2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 170 0 0 {name=l27 lab=INN}
 C {lab_pin.sym} 500 230 0 0 {name=l28 lab=ON}
 T {CN2: neutralises M2, matched to CN1} 540 180 0 0 0.15 0.15 {}

@@ -262,7 +262,7 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    Kept: 0.2 pF MIM on VP and VN, which leaves wake at slow at 3.7 us (private run). The stall moves with
    the time steps, so private reruns of three cases show the cure only for those; in the third whole CI
    run of that day (59 minutes, every bench at every corner and sample) no run stopped.
-11. Open as a sensitivity (the row is met): in the first CI run of 2026-12-20 (stopped early) the offset
+11. Mended (below): in the first CI run of 2026-12-20 (stopped early) the offset
    after the 27 C zero reading read 509 uV in mismatch sample 8 against 400 (sample 7: 394 uV). With
    the storage of entry 9 the search is clean (sample 8 at 0 V: 790 / 710 / 610 uV at -40 / 27 / 85 C;
    at 0.2 V: 590 / 510 / 430 uV). Both parts scale with the top plates' common-mode move during
@@ -272,6 +272,21 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    at 27 C, 0.2 V; read at -40 C, 0 V) was 200 uV from the common mode and 300 uV from the temperature.
    Each change of the netlist draws the samples anew (fixed seeds, other devices): in the second whole
    run every sample met the row (34-297 uV), in the third two missed (439 and 441 uV; sample 1: 750 /
-   690 / 610 uV at 0 V and 610 / 530 / 470 uV at 0.2 V, the same pattern). To do: find which capacitance differs between the sides
-   (the preamp's input with its neutralisation, the top-plate switches, the array) with a mismatch
-   sweep of cdac and preamp alone, or keep the top plates' common mode from moving.
+   690 / 610 uV at 0 V and 610 / 530 / 470 uV at 0.2 V, the same pattern). Traced and mended: private
+   runs of the front end alone (cdac, preamp and latch in reset; ideal references at a CM of 0.65 V,
+   inputs at 0 or 0.2 V; 10 fixed-seed samples at typ; the storage nodes and the top plates read 1.4 us
+   after the MSB trial) with the kit's mismatch switched off part by part (mm_ok = 0 on the other
+   devices, and the pair's four mismatch parameters one at a time). The top plates' difference after
+   the 0.61 V move had sigma 139 uV with everything varied, 133 uV with only the input pair M1/M2
+   varied, 9 uV with only the array, 9 uV with only the cdac's switches; and of the pair's parameters
+   only the length (3 nm a device, whatever its size) mattered (166 uV alone; Vth 0.3 uV). A preamp
+   alone, its inputs driven by ideal sources, gave the second half: its output offset moved by sigma
+   970 uV (about 110 uV at the input) from CM 0 to 0.6 V, again from the length. Cause: the pair stores
+   its offset at CM 0 V and decides at 0.4-0.8 V, where a pair of unequal L differs in gate charge
+   (the top plates move apart: goes as W dl) and in output conductance (goes as dl/L^2). Fix: the pair
+   400/0.5 um -> 200/0.75 um, CN 0.11 -> 0.055 pF (the overlap goes with W). At the storage nodes the
+   sigma fell from 1970 to 610 uV (200/1 um: 440 uV, but preamp_settle_hot 5.2 uV at slow and noise
+   56 uV at fast). Whole macro (`signoff sim signoff/mocshuntsar.toml offset --corner typ --samples
+   10`, 2026-12-20): offset after trim 9-243 uV (sample 1: 243, was 439; sample 10: 172, was 441),
+   before trim 30-490 uV (was 90-750). Cost: gain 6.6-7.8 (was 8.1-9.5); noise estimate 53.8 uV at
+   fast (was 50.3), 54.1 uV at the worst crossing; preamp_settle_hot 4.49 uV at slow (was 4.26).
