@@ -28,8 +28,8 @@ VMP icp vp 0             $ ammeter: IC_P into the core
 VMN icn vn 0             $ ammeter: IC_N into the core
 
 * ---- DUT
-xls vdda vddd 0 pd pd_hv pdb_hv ls_up
-x1 vdda 0 pd_hv pdb_hv icp icn ibp ibn ipre ptat_bias
+xls vdda vddd 0 pd pd_hv pdb_hv pg ls_up
+x1 vdda 0 pd_hv pdb_hv icp icn ibp ibn ipre pg ptat_bias
 x2 vp vn 0 ptat_core
 
 * ---- Measures: in Control, one transient per temperature, each read as the mean over 29-30 us

@@ -17,15 +17,7 @@
 .include spice/mocshuntsar.spice
 
 * ---- Options ----
-* integration (gear) and gmin: in the configuration's [spice] options, with their reasons
-* reltol 5e-4 here (the configuration's 1e-4 stays for the block benches and typ, wake, pd): the
-* drift and offset runs (26 in CI) were most of CI's time. At typ, the same netlist, 2026-12-20 (runs
-* base_drift and r5_drift, signoff sim with a copy of the configuration at each reltol): every reading
-* of drift.rec within 0.01 LSB (131.376 -> 131.367, 892.574 -> 892.584 at -40 C), every code equal,
-* VREF at 27 C 53.0839 -> 53.0828 mV, alpha_diff 0.95812 both; 39% fewer Newton iterations (a 20 us
-* piece of the offset deck: 20788 -> 12774; top plates within 0.1 uV at the decisions). ngspice takes
-* the last reltol it reads, so this line wins over the configuration's.
-.option reltol=5e-4
+* integration (gear), reltol and gmin: in the configuration's [spice] options, with their reasons
 
 * ---- Parameters ----
 * 1 us clock: one conversion is 12 cycles

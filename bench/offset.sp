@@ -16,15 +16,7 @@
 .include spice/mocshuntsar.spice
 
 * ---- Options ----
-* integration (gear) and gmin: in the configuration's [spice] options, with their reasons
-* reltol 5e-4 here (the configuration's 1e-4 stays for the block benches and typ, wake, pd): the
-* drift and offset runs (26 in CI) were most of CI's time. At typ, the same netlist, 2026-12-20 (runs
-* base and r5_offset, signoff sim with a copy of the configuration at each reltol): offset 10 uV both,
-* VREF 41.675 / 53.724 / 64.153 mV at -40 / 27 / 85 C both, the shift 22.9 -> 2.9 uV (one bracket of 20 uV
-* moved: the search's resolution); 39% fewer Newton iterations (a 20 us piece of this deck: 20788 ->
-* 12774; top plates within 0.1 uV at the decisions). ngspice takes the last reltol it reads, so this
-* line wins over the configuration's.
-.option reltol=5e-4
+* integration (gear), reltol and gmin: in the configuration's [spice] options, with their reasons
 
 * ---- Parameters ----
 * 1 us clock, as the product's

@@ -22,10 +22,11 @@ vapr  VDDA VDDA_PRE  0
 vdls  VDDD VDDD_LS   0
 vddc  VDDD VDDD_DAC  0
 vdlt  VDDD VDDD_LAT  0
-* PD to the VDDA domain; without VDDD it reads PD = 1
-xls   VDDA_LS VDDD_LS VSS PD PD_HV PDB_HV ls_up
-* PTAT bias loop with its start-up; 1:4 outputs into the core, PTAT bias currents
-xbias VDDA_BIAS VSS PD_HV PDB_HV VP VN IB_BUFP IB_BUFN IB_PRE ptat_bias
+* PD to the VDDA domain; without VDDD it reads PD = 1, and if VDDD goes while converting, the bias's
+* trip current (gate line PG) flips it to PD = 1
+xls   VDDA_LS VDDD_LS VSS PD PD_HV PDB_HV PG ls_up
+* PTAT bias loop with its start-up; 1:4 outputs into the core, PTAT bias currents, its gate line PG
+xbias VDDA_BIAS VSS PD_HV PDB_HV VP VN IB_BUFP IB_BUFN IB_PRE PG ptat_bias
 * the nine npn13G2: VP - VN = dVBE, with its TC correction
 xcore VP VN VSS ptat_core
 * 0.2 pF (11.5 x 11.5 um MIM) on each core node, which has 1.6 fF (VP) and 10 fF (VN) of its own. The

@@ -8,14 +8,17 @@ T {ls_up: VDDD to VDDA level shifter for PD, zero static current, reads PD = 1 w
 T {Cross-coupled hv level shifter: MN1 (gate IN) and MN2 (gate INB, from a VDDD inverter) against long,} 0 -280 0 0 0.2 0.2 {}
 T {weak hv PMOS loads MP1/MP2; OUT = IN and OUTB = not IN at VDDA level through hv inverters; no static} 0 -264 0 0 0.2 0.2 {}
 T {current in either state. VDDD at 0 (DR-12): IN = INB = 0, both pull-downs off; CXO/CXB make a VDDA} 0 -248 0 0 0.2 0.2 {}
-T {ramp land in XO high, and MN1B holds it there: PD = 1. Open: if VDDD drops later with PD = 0, the} 0 -232 0 0 0.2 0.2 {}
-T {latch keeps PD = 0 (no zero-current VDDD detector yet).} 0 -216 0 0 0.2 0.2 {}
+T {ramp land in XO high, and MN1B holds it there: PD = 1. VDDD dropping later with PD = 0: MTRIP, a 1:60} 0 -232 0 0 0.2 0.2 {}
+T {copy of the bias's PMOS unit (gate PG), feeds about 40 nA into XO; MN2 sinks it while VDDD holds INB high,} 0 -216 0 0 0.2 0.2 {}
+T {and once VDDD is gone it lifts XO, the latch flips to PD = 1, and PD_HV shuts the bias and so MTRIP: no} 0 -200 0 0 0.2 0.2 {}
+T {current in power-down (PG at VDDA), 40 nA while converting.} 0 -184 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=IN}
 C {opin.sym} -300 160 0 0 {name=p5 lab=OUT}
 C {opin.sym} -300 200 0 0 {name=p6 lab=OUTB}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=PG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
@@ -95,3 +98,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CXB w=3u l=3u model=cap_cmim spicepre
 C {lab_pin.sym} 0 570 0 0 {name=l47 lab=XB}
 C {lab_pin.sym} 0 630 0 0 {name=l48 lab=VSS}
 T {CXB: 14 fF to VSS, XB lags the ramp} -60 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MTRIP l=30u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l49 lab=VDDA}
+C {lab_pin.sym} 2380 0 0 0 {name=l50 lab=PG}
+C {lab_pin.sym} 2420 30 0 1 {name=l51 lab=XO}
+C {lab_pin.sym} 2420 0 0 1 {name=l52 lab=VDDA}
+T {trip source: 0.5/30 um against the bias's 6/6 um unit (2.5 uA): about 40 nA, far below MN2 (4/0.45 um on INB),} 2340 50 0 0 0.15 0.15 {}
+T {enough to charge XO (about 40 fF) by 1 V a microsecond once VDDD is gone; long so its gate adds 40 fF to PG only} 2340 64 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 140 60 140 {}
-L 4 -60 -20 -60 140 {}
-L 4 60 -20 60 140 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 60 -20 60 160 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDDA dir=inout}
 L 4 -80 0 -60 0 {}
 T {VDDA} -55 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {OUT} -55 74 0 0 0.2 0.2 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=OUTB dir=out}
 L 4 -80 100 -60 100 {}
 T {OUTB} -55 94 0 0 0.2 0.2 {}
-T {@symname} 0 145 0 0 0.25 0.25 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=PG dir=in}
+L 4 -80 120 -60 120 {}
+T {PG} -55 114 0 0 0.2 0.2 {}
+T {@symname} 0 165 0 0 0.25 0.25 {}
 T {@name} 0 -40 0 0 0.25 0.25 {}

@@ -25,6 +25,8 @@ C {opin.sym} -300 200 0 0 {name=p6 lab=IC_N}
 C {opin.sym} -300 240 0 0 {name=p7 lab=IB_BUFP}
 C {opin.sym} -300 280 0 0 {name=p8 lab=IB_BUFN}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=IB_PRE}
+C {opin.sym} -300 360 0 0 {name=p10 lab=PG}
+T {PG: the PMOS units' gate line, out to ls_up's trip source (VDDA in PD)} -260 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPA l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PG}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 200 60 200 {}
-L 4 -60 -20 -60 200 {}
-L 4 60 -20 60 200 {}
+L 4 -60 220 60 220 {}
+L 4 -60 -20 -60 220 {}
+L 4 60 -20 60 220 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDDA dir=inout}
 L 4 -80 0 -60 0 {}
 T {VDDA} -55 -6 0 0 0.2 0.2 {}
@@ -38,5 +38,8 @@ T {IB_BUFN} -55 134 0 0 0.2 0.2 {}
 B 5 -82.5 157.5 -77.5 162.5 {name=IB_PRE dir=inout}
 L 4 -80 160 -60 160 {}
 T {IB_PRE} -55 154 0 0 0.2 0.2 {}
-T {@symname} 0 205 0 0 0.25 0.25 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=PG dir=out}
+L 4 -80 180 -60 180 {}
+T {PG} -55 174 0 0 0.2 0.2 {}
+T {@symname} 0 225 0 0 0.25 0.25 {}
 T {@name} 0 -40 0 0 0.25 0.25 {}

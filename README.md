@@ -151,9 +151,14 @@ with best-case passives and the reverse): docs/crossed-corners.md, with the comm
   cells/cdac/cdac_gen.py.
 - **The preamplifier stores its offset** (FR-2): while SMP_T = 1 both inputs sit at VSS, and its
   outputs, through 6 pF series capacitors, are pulled to VB (the latch's input level) through hv
-  switches and 16 kOhm. So its pair can be small (400/0.5 um hv PMOS, 0.1-0.3 pF a side, neutralised),
-  alpha_diff is 0.95-0.99 instead of 0.52, and sigma(Vos) of the front end is 114 uV (a private
-  40-seed deck at typ, with the first storage). Gain 8.1-9.5, 44 uA from VDDA at typ. New port AZ on
+  switches and 16 kOhm. So its pair can be small (200/0.75 um hv PMOS, 0.25-0.36 pF a side,
+  neutralised), and alpha_diff is 0.95-0.97 instead of 0.52. Gain 6.6-7.8, 44 uA from VDDA at typ. The
+  pair was 400/0.5 um until the offset after trim missed in two mismatch samples: the offset is stored
+  at input CM 0 V and used at the conversion CM (0.4-0.8 V), and the kit gives each device a length
+  mismatch of 3 nm whatever its size, which at that move shows as a gate-charge difference (the top
+  plates move apart, as W dl) and an output-conductance difference (as dl/L^2). 200/0.75 um cut that
+  part by 3.2 at the storage nodes, for 3.5 uV more noise at fast (docs/failures.md, "Reference core,
+  benches and the whole macro", entry 11). New port AZ on
   the preamp (= SMP_T). The storage must forget the previous conversion within the 1 us of SMP_T: with
   250 kOhm (1.5 us) half of the last decision's kickback survived and codes sat 1-2 LSB off their
   readings (row `drift_decisions`). Now the switches take their gate from VDDA through a level shifter
@@ -170,6 +175,12 @@ with best-case passives and the reverse): docs/crossed-corners.md, with the comm
   input pair (docs/failures.md, "Reference core, benches and the whole macro", entry 10). 8 kOhm in
   series with the buffer's input also cured those runs but slowed the reference's recovery from the
   kicks (VREF settled 10.9 us after release at slow instead of 3.7); 1 pF stopped typ's start-up.
+- **ls_up trips to power-down if VDDD goes while converting** (DR-12; the plan's ls_up covered the
+  power-up only). A PD pin in the VDDD domain cannot be held at 1 once VDDD is gone, so the macro
+  must notice it. MTRIP, a 0.5/30 um hv PMOS on the bias's gate line PG (a new port of ptat_bias and
+  ls_up), feeds about 40 nA into the level shifter's node XO: while VDDD holds INB high, MN2 sinks it;
+  without VDDD it lifts XO, the latch flips to PD = 1, and PD_HV shuts the bias and with it MTRIP. No
+  current in power-down (PG at VDDA), 40 nA while converting. Bench `collector`, part C.
 - **The d_cosim logic** is the same RTL; BN (= ~BP) is made in the top level for the cosimulation
   only, because ngspice's Verilator shim reads at most 32 bits of a vector (docs/failures.md).
 - **Benches start from zero** with the supplies ramped in 1 us and PD = 1 through the ramp: the
@@ -178,30 +189,34 @@ with best-case passives and the reverse): docs/crossed-corners.md, with the comm
   with its emitter resistor stalled the step otherwise; the block benches' figures move by less than
   0.1 uV with it). Trapezoidal integration and larger step tolerances were tried for CI's time and not
   taken: the top plates ring under trap, and every step change so far has moved Q1's stall
-  onto another run (the configuration's comment has the runs).
+  onto another run (the configuration's comment has the runs). reltol 5e-4 in the drift and offset
+  decks (39% fewer Newton iterations) was tried too and not taken: at slow it turned codes by up to 4.5
+  LSB that 1e-4 decides right (docs/failures.md, "Reference core, benches and the whole macro", entry 12).
 
 ## Noise budget at fast, 85 C (FR-2)
 
 From `signoff sim signoff/mocshuntsar.toml noise --corner fast --samples 0` on the front end with the
-16 kOhm storage (2026-12-20), the estimate the specification asks for: kT/C of the DAC plus the
+200/0.75 um pair (2026-12-20), the estimate the specification asks for: kT/C of the DAC plus the
 preamplifier's and the latch's .noise, referred to the DAC input with alpha_diff. The plan's target is
 55 uV (the stretch SNDR needs about that), the row's limit 70 uV.
 
-| Part | at the comparator input | at the DAC input (/ alpha 0.950) |
+| Part | at the comparator input | at the DAC input (/ alpha 0.945) |
 |---|---|---|
-| kT/C, C_side 6.32 pF, Cp 0.34 pF, larger of top plates at 0 V and at 0.5 V (FR-10) | | 40.9 uV |
-| preamp at a decision (gain 8.08) | 24.5 uV | 25.8 uV |
-| preamp's stored sample (storage kT/C and the preamp's noise in the storage loop's band) | 10.5 uV | 11.0 uV |
-| latch over the preamp's gain (65.5 uV / 8.08; integration 16 ns) | 8.1 uV | 8.5 uV |
-| comparator in all | 27.8 uV | 29.3 uV |
-| **estimate** | | **50.3 uV** |
-| reference buffers at full scale (FR-9, not part of the specification's estimate) | | 64.8 uV (with it: 82.0 uV) |
+| kT/C, C_side 6.32 pF, Cp 0.37-0.41 pF, larger of top plates at 0 V and at 0.5 V (FR-10) | | 40.8 uV |
+| preamp at a decision (gain 6.65) | 29.1 uV | 30.8 uV |
+| preamp's stored sample (storage kT/C and the preamp's noise in the storage loop's band) | 12.3 uV | 13.0 uV |
+| latch over the preamp's gain (65.5 uV / 6.65; integration 16 ns) | 9.8 uV | 10.4 uV |
+| comparator in all | 33.1 uV | 35.0 uV |
+| **estimate** | | **53.8 uV** |
+| reference buffers at full scale (FR-9, not part of the specification's estimate) | | 64.8 uV (with it: 84.2 uV) |
 
-At typ 46.5 uV (alpha 0.971), at slow 43.5 uV (alpha 0.990), same bench. With the first storage (250
-kOhm) the stored sample was 7.0 uV and the estimate 49.3 uV. The bench's operating point (AZ = 0) leaves
-the storage nodes at their leakage balance, 0.02 V, where the converter holds them near VB (0.27-0.42 V);
-the preamp's noise is taken at its own internal nodes, so this moves the estimate little, but the bench
-does not yet hold them at VB (not re-run).
+At typ 49.7 uV (alpha 0.958), at slow 46.5 uV (alpha 0.968), same bench and day; at the six crossings
+46.2-54.1 uV (docs/crossed-corners.md). With the 400/0.5 um pair the estimate was 50.3 / 46.5 / 43.5 uV
+at fast / typ / slow: the smaller pair has less gain (6.65 against 8.08 at fast), which the preamp's
+and the latch's parts pay. The bench's operating point (AZ = 0) leaves the storage nodes at their
+leakage balance, 0.02 V, where the converter holds them near VB (0.27-0.42 V); the preamp's noise is
+taken at its own internal nodes, so this moves the estimate little, but the bench does not yet hold
+them at VB (not re-run).
 
 ## Layout of the project
 

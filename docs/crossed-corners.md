@@ -91,40 +91,44 @@ All met; ss_hot is the slowest (69 ns of the 100 ns budget: the weak tail at low
 TAIL at VSS costs 0.3-0.6 ns against the first table of this latch (68.0 / 15.0 / 34.8 / 22.2 / 39.2 /
 23.5 ns).
 
-## preamp: bench `preamp` (storage through 16 k and VDDA-gated switches, inputs shorted while storing; 2026-12-20)
+## preamp: bench `preamp` (pair 200/0.75 um; storage through 16 k and VDDA-gated switches, inputs shorted while storing; 2026-12-20)
 
 The bench stores the offset first (AZ = 1 until 0.3 us), applies a -100 mV trial at a common mode of
 0.5 V, then the full step, as the converter does (docs/failures.md, "Reference core, benches and the whole macro", entry 9).
+Each crossing at its own temperature, and the settling again at 85 C (the row `preamp_settle_hot`).
 
-| Corner | settle error 450 ns after a full step (+-5 uV) | gain | tau | stored sample at the input | pair Vsd (>= 0.1 V) | VDDA current |
-|---|---|---|---|---|---|---|
-| ss_hot | 4.26 uV | 9.54 | 45.7 ns | 8.9 uV | 0.70 V | 52.5 uA |
-| ff_cold | 0.03 uV | 7.75 | 30.6 ns | 8.7 uV | 1.03 V | 34.3 uA |
-| ff_hot_lowv | 0.05 uV | 8.09 | 31.5 ns | 10.5 uV | 0.68 V | 52.6 uA |
-| ss_cold_highv | 2.57 uV | 9.13 | 44.3 ns | 7.4 uV | 1.10 V | 34.2 uA |
-| ss_bcs | 0.03 uV | 7.59 | 31.2 ns | 9.0 uV | 1.03 V | 34.2 uA |
-| ff_wcs | 3.39 uV | 9.72 | 44.7 ns | 8.6 uV | 0.71 V | 52.6 uA |
+| Corner | settle error 450 ns after a full step (+-5 uV) | the same at 85 C | gain | tau | stored sample at the input | pair Vsd (>= 0.1 V) | VDDA current |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 4.49 uV | (85 C) | 7.84 | 45.6 ns | 10.5 uV | 0.78 V | 52.5 uA |
+| ff_cold | 0.03 uV | 0.04 uV | 6.35 | 30.4 ns | 10.2 uV | 1.11 V | 34.3 uA |
+| ff_hot_lowv | 0.04 uV | (85 C) | 6.64 | 31.1 ns | 12.4 uV | 0.76 V | 52.6 uA |
+| ss_cold_highv | 3.06 uV | 4.26 uV | 7.50 | 44.5 ns | 8.6 uV | 1.18 V | 34.2 uA |
+| ss_bcs | 0.03 uV | 0.05 uV | 6.17 | 30.5 ns | 10.6 uV | 1.10 V | 34.2 uA |
+| ff_wcs | 4.16 uV | (85 C) | 8.09 | 45.2 ns | 10.1 uV | 0.80 V | 52.6 uA |
 
-All met; the row `preamp_settle_hot` (the locked corners at 85 C) met too: 0.57 / 4.26 / 0.04 uV at typ /
-slow / fast. ss_hot is 4.26 uV of the 5: the preamp's own settling (tau 46 ns), no longer the latch.
-The first table of this preamp (the same crossings before the change) missed at the three hot ones,
-16-25 uV; of those figures most was the bench: its step started from an operating point with the storage
-nodes floating, which at ss_hot failed and fell back to a transient one (gain 4.9 there).
+Command: `signoff sim signoff/crossed.toml preamp --corner NAME --samples 0`. All met; the row
+`preamp_settle_hot` at the locked corners: 0.60 / 4.49 / 0.04 uV at typ / slow / fast. ss_hot is 4.49 uV
+of the 5: the preamp's own settling (tau 46 ns). With the 400/0.5 um pair (the table before this one,
+same day) ss_hot read 4.26 uV and the gains were 7.6-9.7; the pair was changed for the offset after trim
+(docs/failures.md, "Reference core, benches and the whole macro", entry 11). The first table of this
+preamp, before its storage was changed, missed at the three hot crossings, 16-25 uV; of those figures
+most was the bench: its step started from an operating point with the storage nodes floating, which at
+ss_hot failed and fell back to a transient one (gain 4.9 there).
 
 ## The noise estimate: bench `noise` (judged at 85 C, so each crossing is run at 85 C)
-Run with the first storage (250 k, 1.5 us); not re-run after the storage change, which added about 1 uV
-at each locked corner (46.5 / 43.5 / 50.3 uV at typ / slow / fast against 45.5 / 42.4 / 49.3).
+Pair 200/0.75 um, 2026-12-20: `signoff sim signoff/crossed.toml noise --corner NAME --samples 0`.
 
 | Corner | estimate (<= 70 uV) | kT/C | C_side | alpha_diff |
 |---|---|---|---|---|
-| ss_hot | 42.4 uV | 36.1 uV | 7.65 pF | 0.993 |
-| ff_cold | 49.3 uV | 40.6 uV | 6.32 pF | 0.952 |
-| ff_hot_lowv | 49.3 uV | 40.6 uV | 6.32 pF | 0.951 |
-| ss_cold_highv | 42.5 uV | 36.2 uV | 7.64 pF | 0.994 |
-| ss_bcs | 49.3 uV | 40.4 uV | 6.32 pF | 0.959 |
-| ff_wcs | 42.5 uV | 36.3 uV | 7.65 pF | 0.987 |
+| ss_hot | 46.5 uV | 36.8 uV | 7.65 pF | 0.968 |
+| ff_cold | 53.8 uV | 40.8 uV | 6.32 pF | 0.945 |
+| ff_hot_lowv | 53.7 uV | 40.8 uV | 6.32 pF | 0.945 |
+| ss_cold_highv | 46.5 uV | 36.8 uV | 7.64 pF | 0.969 |
+| ss_bcs | 54.1 uV | 40.7 uV | 6.32 pF | 0.949 |
+| ff_wcs | 46.2 uV | 36.8 uV | 7.65 pF | 0.965 |
 
-All met (the plan's 55 uV too).
+All met (the plan's 55 uV too). The locked corners: 49.7 / 46.5 / 53.8 uV at typ / slow / fast. With
+the 400/0.5 um pair and the first storage they were 42.4-49.3 uV here.
 
 ## The whole macro's wake-up: bench `wake` (both power-up orders; RTL in d_cosim)
 Run at the crossings where the reference is slowest to wake (slow transistors) and at the locked slow
@@ -141,6 +145,7 @@ half a clock of tracking), so WAKE_CYCLES = 8 keeps at least 6.8 us over the slo
 seen (FR-6; the plan asks for 2 us).
 
 ## What failed (issue 5)
-`preamp_settle` at the three hot crossings (16-25 uV against 5 uV): kept as the row
-`preamp_settle_hot` and listed in signoff/pending. Every other block bench met its rows at all six
+`preamp_settle` at the three hot crossings (16-25 uV against 5 uV), with the first storage: kept as the
+row `preamp_settle_hot` (at 85 C at every locked corner), met since the storage and bench change (4.49 uV
+at slow, 4.49 uV at ss_hot with the 200/0.75 um pair). Every other block bench met its rows at all six
 crossings.

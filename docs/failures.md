@@ -290,3 +290,23 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    10`, 2026-12-20): offset after trim 9-243 uV (sample 1: 243, was 439; sample 10: 172, was 441),
    before trim 30-490 uV (was 90-750). Cost: gain 6.6-7.8 (was 8.1-9.5); noise estimate 53.8 uV at
    fast (was 50.3), 54.1 uV at the worst crossing; preamp_settle_hot 4.49 uV at slow (was 4.26).
+12. reltol 5e-4 (tried for CI's time in the drift and offset decks) turned decisions at slow. In the
+   fourth whole CI run of 2026-12-20 drift_decisions read 4.54 LSB at slow (codes 515, 892 and 138 where
+   the sub-LSB readings say 512.0, 888.9 and 134.9, at 85 C), while at typ every code and reading had
+   matched the 1e-4 run within 0.01 LSB. A private rerun of the same netlist at slow with 1e-4 (run
+   drift14) decided right (largest |code - reading| 0.95 LSB). Cause: the latch regenerates from
+   microvolts, and a Newton tolerance of 5e-4 of the node voltage lets a decision go the other way; the
+   residue on the top plates, which the reading uses, was not disturbed. Fix: reltol stays 1e-4 in every
+   bench (the configuration's comment); CI's time is still on signoff/pending.
+13. Open: the stall of entry 10 came back in the same run, in four of its 60 runs, all at 85 C: offset
+   mismatch samples 4, 7 and 8 (at 8.0, 0.665 and 0.667 us of the 85 C transient, the last two during
+   the supply ramp) and wake at fast (3.5 us, order VDDA first, the core still in power-down at zero
+   current). Each names Q1 after 'temperature limiting function received NaN'. Private reruns: the 85 C
+   transient alone did not stop (only after the -40 and 27 C ones in the same ngspice run); the wake case
+   went through with any small change (self-heating of Q1 off, the eight's off, 10 fF on Q1's emitter,
+   gmin 1e-10, reltol 5e-4); sample 7 with self-heating off in all nine core transistors still stopped at
+   the same instant, now naming QP8 of ptat_bias. So a NaN enters the solution somewhere, and the
+   self-heating thermal node is only where ngspice first notices it; not traced to its device yet. Self-heating
+   itself, measured on the way (bench core at typ, its nine transistors with self-heating on and off): VREF
+   41.675 / 53.725 / 64.155 mV against 41.742 / 53.811 / 64.256 mV at -40 / 27 / 85 C, a constant 0.16%,
+   which the 27 C correction removes (residues 0.021 / -0.014% either way).

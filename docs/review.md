@@ -22,7 +22,7 @@ on 2026-12-20, and "CI" figures from the whole `signoff run` of `.ci/run` on a c
 | DR-9 the preamp's output common mode is PTAT | PMOS-input StrongARM on VDDD at the storage level VB (a PTAT 1 uA in rppd: 0.27-0.34 V); the preamp's loads at 0.34-0.43 V | `latch`: 45.4 ns for 10 uV at slow (-40 C, 1.08 V), 68 ns at the crossing ss at 85 C, row `latch_decision`; `preamp`: vsd_min_v 0.80 V at fast, row `preamp_vsd` | handled |
 | DR-10 C_dec with a slow buffer | C_dec 4 pF (top level), ref_buf gm 135 uS | `refbuf`: kick_err_uv -1.2 / -1.4 / -1.2 uV (typ / slow / fast), row `refbuf_kick`, and at six crossings; `typ`, CI: VREF moves 5.2 uV at most between the ten decisions of a conversion (ref_err_decision_uv). A series resistor between the core and the buffer's input (tried for Q1's stall) made it 203 uV: not kept (docs/failures.md) | handled; against the plan's 5 uV budget, which no row binds |
 | DR-11 .noise of a StrongARM | the `noise` bench linearises the latch's input stage with the cross-coupled pair opened (its header says how) | `noise` prints latch_uv and t_int_ns | handled (an estimate, as the specification says) |
-| DR-12 supply order | ls_up reads PD = 1 with VDDD at 0 | `collector` part B: VDDA ramps with VDDD at 0, pd_hv_b_v = 3.6 V | handled for power-up; VDDD dropping while PD = 0 is open (signoff/pending) |
+| DR-12 supply order | ls_up reads PD = 1 with VDDD at 0; if VDDD goes while converting (PD = 0), a 40 nA copy of the bias's PMOS unit (MTRIP, gate line PG from ptat_bias) lifts the latch to PD = 1, which shuts the bias and so MTRIP (no current in power-down) | `collector` part B: VDDA ramps with VDDD at 0, pd_hv_b_v = 3.6 V; part C: VDDD falls to 0 at 80 us with PD = 0, rows `vddd_drop_pd` (PD_HV = VDDA 18 us later) and `vddd_drop_loop` (loop 7-16 pA) at the three corners and the six crossings (private runs, 2026-12-20); `pd` at fast 1.375 uA | handled |
 | DR-13 PD release and the first code | two-flop synchroniser, illegal counts to tracking, no DRDY before the first real code | `make test-logic` (tests/sar_ctrl_tb.sv): 14 checks | handled |
 | DR-14 top-plate CM step and P/N asymmetry | P and N halves of cdac device for device the same (drivers shared between the halves) | `offset`, CI, at CM 0 and 0.2 V: shift 23 / 23 / 18 uV at the corners, 46-264 uV in eight samples and 439 / 441 uV in two. An earlier draw showed the mechanism: an offset proportional to the top plates' common-mode move (a P/N alpha difference of 0.1%), CTAT, 509 uV after the zero reading in one sample (docs/failures.md, "Reference core, benches and the whole macro", entry 11) | open: two samples miss the offset row (signoff/pending) |
 | DR-15 break-before-make at the sampling edge | cdac gates its reference switches with SMP_T, SMP_B and a 5 ns delay of SMP_B | `cdac`: bbm_ns 6.08 / 6.49 / 5.96 (typ / slow / fast), 4.1-9.1 at six crossings, row `cdac_bbm` | handled |
