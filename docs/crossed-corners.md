@@ -48,6 +48,21 @@ All met. The reference follows its passives and npn13G2 corner, not the MOS corn
 
 All met.
 
+Part C of the same bench since ls_up's trip source (2026-12-20): VDDD falls to 0 in 1 us at 80 us with
+PD = 0; read 18 us later. Run at each crossing's own VDDA (`signoff sim signoff/crossed.toml collector
+--corner NAME --samples 0`, without `--at`), so the first two columns differ a little from the table above.
+
+| Corner | PD_HV / VDDA after VDDD fell (>= 0.9) | loop after VDDD fell (<= 0.05 uA) | highest collector (whole run) | loop, part A |
+|---|---|---|---|---|
+| ss_hot | 1.000 | 14 pA | 0.783 V | 2.75 uA |
+| ff_cold | 1.000 | 14 pA | 0.984 V | 2.19 uA |
+| ff_hot_lowv | 1.000 | 7 pA | 0.740 V | 3.88 uA |
+| ss_cold_highv | 1.000 | 16 pA | 1.012 V | 1.52 uA |
+| ss_bcs | 1.000 | 15 pA | 0.972 V | 2.19 uA |
+| ff_wcs | 1.000 | 7 pA | 0.791 V | 2.75 uA |
+
+All met; at the locked corners (`--at vdd_hv=3.6`, private runs the same day) 1.000 and 7-16 pA too.
+
 ## ref_buf: bench `refbuf`
 
 | Corner | A0 | gm | current | phase margin (read high: bench header) | kick error after 450 ns (+-5 uV) | ring | output error at 0.45 / 0.95 V |
