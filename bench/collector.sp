@@ -49,13 +49,14 @@ XMLPC ibpc ibpc 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 XMLNC ibnc ibnc 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 XMLRC iprec iprec vddac vddac sg13_hv_pmos w=4u l=2u ng=1 m=1
 
-* ---- Measures: in Control, after the one transient: the highest voltage on every npn13G2 collector of
-* each copy (Qa, the eight Qb, QD, QR, the eight QP, Q1, Q2-Q9); A's loop and start-up currents settled
-* with PD = 0 (45-50 us) and its VDDA current in PD (65-70 us); PD as B reads it with VDDD at 0 (25 us);
-* B's loop at the end (95-100 us), C's before its VDDD falls (75-80 us); after C's VDDD fell: PD_HV
-* as a fraction of VDDA at 99 us (vddd_drop_pd_frac) and C's loop at 95-100 us (vddd_drop_loop_ua); t_start_us: from A's PD release (20 us) until its VREF stays
-* within 0.1% of its settled value; vcore_min_v: the lowest VP or VN of A after its ramp (a kick below
-* VSS forward-biases the collector-substrate junctions)
+* ---- Measures: in Control, after the one transient: the highest voltage on every npn13G2 collector
+* of each copy (Qa, the eight Qb, QD, QR, the eight QP, Q1, Q2-Q9); A's loop and start-up currents
+* settled with PD = 0 (45-50 us) and its VDDA current in PD (65-70 us); PD as B reads it with VDDD at
+* 0 (25 us); B's loop at the end (95-100 us), C's before its VDDD falls (75-80 us); after C's VDDD
+* fell: PD_HV as a fraction of VDDA at 99 us (vddd_drop_pd_frac) and C's loop at 95-100 us
+* (vddd_drop_loop_ua); t_start_us: from A's PD release (20 us) until its VREF stays within 0.1% of its
+* settled value; vcore_min_v: the lowest VP or VN of A after its ramp (a kick below VSS forward-biases
+* the collector-substrate junctions)
 
 * ---- Probe
 .save v(x1a.ba) v(x1a.cb) v(x1a.bd) v(x1a.cr) v(x1a.cp) v(vpa) v(vna)

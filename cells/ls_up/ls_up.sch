@@ -9,9 +9,9 @@ T {Cross-coupled hv level shifter: MN1 (gate IN) and MN2 (gate INB, from a VDDD 
 T {weak hv PMOS loads MP1/MP2; OUT = IN and OUTB = not IN at VDDA level through hv inverters; no static} 0 -264 0 0 0.2 0.2 {}
 T {current in either state. VDDD at 0 (DR-12): IN = INB = 0, both pull-downs off; CXO/CXB make a VDDA} 0 -248 0 0 0.2 0.2 {}
 T {ramp land in XO high, and MN1B holds it there: PD = 1. VDDD dropping later with PD = 0: MTRIP, a 1:60} 0 -232 0 0 0.2 0.2 {}
-T {copy of the bias's PMOS unit (gate PG), feeds about 40 nA into XO; MN2 sinks it while VDDD holds INB high,} 0 -216 0 0 0.2 0.2 {}
+T {copy of the bias's PMOS unit (gate PG), feeds 45-70 nA into XO; MN2 sinks it while VDDD holds INB high,} 0 -216 0 0 0.2 0.2 {}
 T {and once VDDD is gone it lifts XO, the latch flips to PD = 1, and PD_HV shuts the bias and so MTRIP: no} 0 -200 0 0 0.2 0.2 {}
-T {current in power-down (PG at VDDA), 40 nA while converting.} 0 -184 0 0 0.2 0.2 {}
+T {current in power-down (PG at VDDA), 45-70 nA while converting. At fast, PD_HV rose 0.3 us after VDDD reached 0.} 0 -184 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=VSS}
@@ -103,5 +103,5 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} 2380 0 0 0 {name=l50 lab=PG}
 C {lab_pin.sym} 2420 30 0 1 {name=l51 lab=XO}
 C {lab_pin.sym} 2420 0 0 1 {name=l52 lab=VDDA}
-T {trip source: 0.5/30 um against the bias's 6/6 um unit (2.5 uA): about 40 nA, far below MN2 (4/0.45 um on INB),} 2340 50 0 0 0.15 0.15 {}
-T {enough to charge XO (about 40 fF) by 1 V a microsecond once VDDD is gone; long so its gate adds 40 fF to PG only} 2340 64 0 0 0.15 0.15 {}
+T {trip source: 0.5/30 um against the bias's 6/6 um unit (2.5 uA): 45 nA at typ, 70 nA at fast, far below MN2 (4/0.45 um on INB),} 2340 50 0 0 0.15 0.15 {}
+T {enough to flip the latch within 0.3 us once VDDD is gone (collector, fast); long, so its gate adds only about 40 fF to PG} 2340 64 0 0 0.15 0.15 {}

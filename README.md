@@ -46,48 +46,50 @@ specification not built yet.
 ## Results
 
 Every figure of the first table is from the whole `signoff run` of `.ci/run` on a clean clone of this
-project on 2026-12-20, the third of that day (59 minutes on 8 cores; its first 5 minutes shared the machine with three private runs; 49 minutes in the second run that day, on an idle machine), with
-every block as transistors from its xschem schematic except **ptat_core, which is its Magic
-extraction** (C only; signoff still labels rows "on the schematic", since the other blocks are
+project (commit f41c1db) on 2026-12-20, the sixth of that day (53 minutes on 8 cores, the machine
+otherwise idle), with every block as transistors from its xschem schematic except **ptat_core, which is
+its Magic extraction** (C only; signoff still labels rows "on the schematic", since the other blocks are
 schematics). "Row" is the locked row or the project's own; met/missed is against its limit. Corners:
 typ (tt, 1.2/3.3 V, 27 C), slow (ss, 1.08/3.0 V, -40 C, wcs passives and HBT), fast (ff, 1.32/3.6 V,
 85 C, bcs). Samples are the 10 fixed-seed mismatch samples at typ; each change of the netlist draws them
 anew, so a sample's number names a different draw in each of the day's runs. Verdict of that run:
-SIGNOFF FAIL, only because the pending list it carried lacked the row offset_after_trim_mismatch (439 and 441 uV in two samples; the list now has it). The rows not met and the parts not built are on signoff/pending.
+SIGNOFF OPEN (only model_agreement fails, on signoff/pending: the model is issue 8). The rows not met
+and the parts not built are on signoff/pending.
 
 | Row (limit) | Figure | typ | slow | fast | 10 samples |
 |---|---|---|---|---|---|
-| Active power (<= 450 uW, typ) | typ.power_uw | 376.9 uW (VDDA 113.1 uA, VDDD 3.07 uA) | | | |
+| Active power (<= 450 uW, typ) | typ.power_uw | 377.0 uW (VDDA 113.1 uA, VDDD 3.08 uA) | | | |
 | Typical conversion, own row (+-2 LSB) | typ.code_error_lsb | -1.20 LSB (code 892, ideal 893.20 from VREF 53.73 mV at the decisions) | | | |
-| Gain drift after the 27 C correction (+-1.5%) | drift.gain_drift_pct | 0.140% | 0.148% | 0.114% | 0.11-0.37% in all ten |
-| Gain drift from the codes alone, own row (1.5%) | drift.gain_drift_codes_pct | 0.000% | 0.133% | 0.259% | |
-| Decisions behind the codes, own row (spread of reading - code, 1.5 LSB) | drift.decision_spread_lsb | 0.74 LSB | 1.06 | 1.15 | |
-| +4 A code at 27 C, own rows (<= 1002: 2 mV of offset below 1023) | drift.code_p4_27 | 892 | 889 | 897 | 860-912 in all ten |
-| Offset before trim (<= 2 mV) | offset.offset_uv | 10 uV | 10 uV | 10 uV | 90-750 uV in all ten |
-| Offset after the 27 C zero reading, in codes (<= 400 uV, FR-1) | offset.offset_shift_uv | 22.9 uV | 22.9 uV | 18.4 uV | 46-264 uV in eight; **439 uV (sample 1), 441 uV (sample 10): missed** (docs/failures.md, "Reference core, benches and the whole macro", entry 11) |
-| Input-referred noise at 85 C (<= 70 uV, estimate) | noise.noise_uv | 46.5 uV | 43.5 uV | 50.3 uV | |
+| Gain drift after the 27 C correction (+-1.5%) | drift.gain_drift_pct | 0.146% | 0.166% | 0.119% | 0.11-0.35% in all ten |
+| Gain drift from the codes alone, own row (1.5%) | drift.gain_drift_codes_pct | 0.000% | 0.265% | 0.259% | |
+| Decisions behind the codes, own row (spread of reading - code, 1.5 LSB) | drift.decision_spread_lsb | 0.79 LSB | 1.06 | 1.18 | |
+| +4 A code at 27 C, own rows (<= 1002: 2 mV of offset below 1023) | drift.code_p4_27 | 892 | 889 | 897 | 869-924 in all ten |
+| Offset before trim (<= 2 mV) | offset.offset_uv | 10 uV | 10 uV | 10 uV | 70-290 uV in all ten |
+| Offset after the 27 C zero reading, in codes (<= 400 uV, FR-1) | offset.offset_shift_uv | 22.9 uV | 22.9 uV | 22.9 uV | 40-139 uV in all ten (439 and 441 uV in two with the 400/0.5 um pair: docs/failures.md, "Reference core, benches and the whole macro", entry 11) |
+| Input-referred noise at 85 C (<= 70 uV, estimate) | noise.noise_uv | 49.7 uV | 46.5 uV | 53.8 uV | |
 | Wake-up from PD release, both supply orders (<= 25 us) | wake.wake_us | 21.5 us | 21.5 us | 21.5 us | |
 | Power-down current, fast 85 C (<= 2 uA) | pd.pd_current_ua | | | 1.38 uA | |
-| Every collector below 1.5 V at VDDA 3.6 V | collector.vc_max_v | 0.878 V | 1.014 V | 0.742 V | |
+| Every collector below 1.5 V at VDDA 3.6 V | collector.vc_max_v | 0.876 V | 1.012 V | 0.739 V | |
+| VDDD lost while converting: ls_up reads power-down, own rows (PD_HV >= 0.9 VDDA; loop <= 0.05 uA) | collector.vddd_drop_pd_frac, vddd_drop_loop_ua | 1.00, 16 pA | 1.00, 16 pA | 1.00, 7 pA | |
 | Model drift agreement (<= 0.3 pp) | model.drift_agreement_pp | not built (the model is issue 8) | | | |
 | SNDR >= 54 dB, INL +-1 LSB (stretch) | model.sndr_db, model.inl_lsb | not built | | | |
 
-More from the same run: alpha_diff 0.970 / 0.984 / 0.952 and VREF 53.08 / 53.35 / 52.60 mV in the drift runs at 27 C (typ / slow / fast);
-the reference's error at the ten decisions of the typ conversion 5.2 uV at most (DR-10's budget is
+More from the same run: alpha_diff 0.958 / 0.968 / 0.946 and VREF 53.08 / 53.35 / 52.60 mV in the drift runs at 27 C (typ / slow / fast);
+the reference's error at the ten decisions of the typ conversion 4.96 uV at most (DR-10's budget is
 5 uV); wake: VREF within 0.5 LSB of its settled value 2.5 / 3.7 / 1.8 us after the release, its error at the first
-MSB decision 0.0009 LSB at most, settled codes -1.21 / -0.91 / -0.93 LSB from the ideal; the planted fault
+MSB decision 0.0001 LSB at most, settled codes -1.20 / -0.97 / -0.93 LSB from the ideal; the planted fault
 `dead_startup` failed `core_loop` at every corner (the fault check passed); signoff/ptat_core.toml:
-SIGNOFF PASS. The typ conversion's -1.2 LSB (it was -0.2 before the storage change) is a gain error of
-about 0.13%: the switch that shorts the preamp's inputs while storing loads the top plates (alpha_diff
-0.970 against 0.973); the 27 C correction removes it, and the gain-drift rows are met.
+SIGNOFF PASS. No run stopped. The typ conversion's -1.2 LSB is a gain error of about 0.13%: the switch
+that shorts the preamp's inputs while storing loads the top plates; the 27 C correction removes it, and
+the gain-drift rows are met.
 
-Blocks (own rows and the plan's budgets), from `signoff sim signoff/mocshuntsar.toml BENCH --corner C`
-on 2026-12-20; the latch's and the preamp's after the storage change, from the CI run above:
+Blocks (own rows and the plan's budgets), from the same CI run (the same figures as
+`signoff sim signoff/mocshuntsar.toml BENCH --corner C`):
 
 | Figure | typ | slow | fast | Run |
 |---|---|---|---|---|
 | core: VREF at 27 C (extracted core) | 53.73 mV | 54.18 mV | 53.08 mV | core |
-| core: residue against the shunt's law at -40 / 85 C (+-0.2%) | +0.021 / -0.014% | -0.002 / -0.001% | +0.036 / -0.016% | core |
+| core: residue against the shunt's law at -40 / 85 C (+-0.2%) | +0.021 / -0.014% | -0.002 / -0.001% | +0.037 / -0.016% | core |
 | core: loop current | 2.52 uA | 2.14 uA | 3.05 uA | core |
 | latch: decides 10 uV (<= 100 ns), inputs at VB + 30 mV | 29.5 ns | 45.9 ns | 21.2 ns | latch |
 | cdac: break-before-make (>= 1 ns) | 6.08 ns | 6.49 ns | 5.96 ns | cdac |
@@ -96,10 +98,10 @@ on 2026-12-20; the latch's and the preamp's after the storage change, from the C
 | cdac: lowest top plate when SMP_B rises, no preamp load (>= -0.3 V, FR-8) | -2.3 mV | -1.9 mV | -2.7 mV | cdac |
 | ref_buf: A0, gm, current | 99.6 dB, 135 uS, 18.4 uA | 101.8 dB, 135 uS, 14.2 uA | 97.3 dB, 134 uS, 22.0 uA | refbuf (2026-12-19; the cell is unchanged) |
 | ref_buf: error 450 ns after a 10 mV kick on 4 pF (+-5 uV) | -1.2 uV | -1.4 uV | -1.2 uV | refbuf |
-| preamp: gain to the storage nodes, VB (latch CM), loads' CM, tau | 8.70, 0.316 V, 0.399 V, 37.7 ns | 9.17, 0.268 V, 0.337 V, 45.0 ns | 8.08, 0.344 V, 0.434 V, 31.1 ns | preamp |
-| preamp: error 450 ns after a full step, the offset stored first (+-5 uV) | 0.48 uV | 2.99 uV | 0.04 uV | preamp |
-| preamp: the same at 85 C, own row `preamp_settle_hot` (+-5 uV) | 0.57 uV | 4.26 uV | 0.04 uV | preamp `--at temp=85` |
-| preamp: smallest input-pair Vsd at input CM 0 (storage) and 0.3 V | 0.87 V | 0.97 V | 0.80 V | preamp |
+| preamp: gain to the storage nodes, VB (latch CM), loads' CM, tau | 7.16, 0.316 V, 0.399 V, 37.5 ns | 7.53, 0.268 V, 0.337 V, 44.7 ns | 6.65, 0.344 V, 0.434 V, 30.9 ns | preamp |
+| preamp: error 450 ns after a full step, the offset stored first (+-5 uV) | 0.51 uV | 3.21 uV | 0.04 uV | preamp |
+| preamp: the same at 85 C, own row `preamp_settle_hot` (+-5 uV) | 0.60 uV | 4.49 uV | 0.04 uV | preamp `--at temp=85` |
+| preamp: smallest input-pair Vsd at input CM 0 (storage) and 0.3 V | 0.95 V | 1.04 V | 0.90 V | preamp |
 
 Crossed corners (ss hot, ff cold, ff hot at the low supplies, ss cold at the high supplies, slow MOS
 with best-case passives and the reverse): docs/crossed-corners.md, with the command of each run.
@@ -114,7 +116,7 @@ with best-case passives and the reverse): docs/crossed-corners.md, with the comm
 | Wiring capacitance, extracted | 32.3 fF (VN-VSS 10.2, EN-VSS 9.1, VN-EN 5.6, EP-VSS 2.3, VP-VSS 1.6) | | | same run |
 | alone: VREF at 27 C, 10 uA PTAT each side | 53.73 mV | 54.04 mV | 53.43 mV | `signoff sim signoff/ptat_core.toml alone` |
 | alone: residue against the shunt's law -40 / 85 C (+-0.5%, own row) | -0.11 / +0.22% | +0.10 / +0.05% | -0.33 / +0.39% | same (ideal currents: no loop cancellation) |
-| drift on the extracted core: gain drift (1.5%) | 0.140% | 0.148% | 0.114% | the CI run above |
+| drift on the extracted core: gain drift (1.5%) | 0.146% | 0.166% | 0.119% | the CI run above |
 
 ## Pins
 
@@ -178,9 +180,10 @@ with best-case passives and the reverse): docs/crossed-corners.md, with the comm
 - **ls_up trips to power-down if VDDD goes while converting** (DR-12; the plan's ls_up covered the
   power-up only). A PD pin in the VDDD domain cannot be held at 1 once VDDD is gone, so the macro
   must notice it. MTRIP, a 0.5/30 um hv PMOS on the bias's gate line PG (a new port of ptat_bias and
-  ls_up), feeds about 40 nA into the level shifter's node XO: while VDDD holds INB high, MN2 sinks it;
-  without VDDD it lifts XO, the latch flips to PD = 1, and PD_HV shuts the bias and with it MTRIP. No
-  current in power-down (PG at VDDA), 40 nA while converting. Bench `collector`, part C.
+  ls_up), feeds 45-70 nA into the level shifter's node XO: while VDDD holds INB high, MN2 sinks it;
+  without VDDD it lifts XO, the latch flips to PD = 1 (0.3 us after VDDD reached 0, at fast), and PD_HV
+  shuts the bias and with it MTRIP. No current in power-down (PG at VDDA), 45-70 nA while converting.
+  Bench `collector`, part C (MTRIP's current from a private copy of its fast run).
 - **The d_cosim logic** is the same RTL; BN (= ~BP) is made in the top level for the cosimulation
   only, because ngspice's Verilator shim reads at most 32 bits of a vector (docs/failures.md).
 - **Benches start from zero** with the supplies ramped in 1 us and PD = 1 through the ramp: the

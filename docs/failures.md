@@ -288,7 +288,8 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    sigma fell from 1970 to 610 uV (200/1 um: 440 uV, but preamp_settle_hot 5.2 uV at slow and noise
    56 uV at fast). Whole macro (`signoff sim signoff/mocshuntsar.toml offset --corner typ --samples
    10`, 2026-12-20): offset after trim 9-243 uV (sample 1: 243, was 439; sample 10: 172, was 441),
-   before trim 30-490 uV (was 90-750). Cost: gain 6.6-7.8 (was 8.1-9.5); noise estimate 53.8 uV at
+   before trim 30-490 uV (was 90-750); in the sixth whole CI run of that day, whose netlist (ls_up's trip
+   source) draws the samples anew, 40-139 uV after trim and 70-290 uV before. Cost: gain 6.6-7.8 (was 8.1-9.5); noise estimate 53.8 uV at
    fast (was 50.3), 54.1 uV at the worst crossing; preamp_settle_hot 4.49 uV at slow (was 4.26).
 12. reltol 5e-4 (tried for CI's time in the drift and offset decks) turned decisions at slow. In the
    fourth whole CI run of 2026-12-20 drift_decisions read 4.54 LSB at slow (codes 515, 892 and 138 where
@@ -309,4 +310,5 @@ Figures from private decks under build/x and build/mm (not committed) unless an 
    self-heating thermal node is only where ngspice first notices it; not traced to its device yet. Self-heating
    itself, measured on the way (bench core at typ, its nine transistors with self-heating on and off): VREF
    41.675 / 53.725 / 64.155 mV against 41.742 / 53.811 / 64.256 mV at -40 / 27 / 85 C, a constant 0.16%,
-   which the 27 C correction removes (residues 0.021 / -0.014% either way).
+   which the 27 C correction removes (residues 0.021 / -0.014% either way). The fifth and sixth whole CI runs that day
+   (with ls_up's trip source, reltol 1e-4) had no stopped run.
