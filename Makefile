@@ -138,8 +138,8 @@ ref-layout: netlists logic layout
 # about 11 minutes), then its spectrum and DNL/INL as the datasheet's pictures
 MODEL_LONG := build/signoff/mocshuntsar.sim.model/spec/model/typ/model
 model-sndr: netlists logic layout
-	@command -v gnuplot > /dev/null || { echo "model-sndr: the pictures need gnuplot (apt-get install gnuplot-nox)"; exit 1; }
 	MODEL_RECORDS=long signoff sim $(CONFIG) model --corner typ
+	@$(MAKE) -s gnuplot
 	tclsh doc/plots/spectrum.tcl $(MODEL_LONG)/spectrum.dat doc/img/model_spectrum.png
 	tclsh doc/plots/inl.tcl $(MODEL_LONG)/inl.dat doc/img/model_inl.png
 
@@ -149,12 +149,23 @@ test: test-logic test-tcl netlists logic layout
 	signoff run signoff/ptat_core.toml
 	signoff run $(CONFIG) -j $(JOBS)
 
+# ---- gnuplot for the pictures: Debian's gnuplot-nox, which the machine image lacks, installed as
+# .ci/run installs its packages (apt-get needs root)
+gnuplot:
+	@command -v gnuplot > /dev/null || { \
+	    [ "$$(id -u)" = 0 ] || { echo "gnuplot: not installed, and apt-get needs root (apt-get install gnuplot-nox)"; exit 1; }; \
+	    echo "gnuplot: installing Debian's gnuplot-nox"; \
+	    export DEBIAN_FRONTEND=noninteractive; mkdir -p build; \
+	    apt-get update -q > build/apt.log 2>&1 && apt-get install -y -q gnuplot-nox >> build/apt.log 2>&1 \
+	        || { tail -5 build/apt.log; echo "gnuplot: apt-get failed"; exit 1; }; }
+	@command -v gnuplot > /dev/null || { echo "gnuplot: not on PATH after its install"; exit 1; }
+
 # ---- datasheet plots: doc/img/*.png from a signoff run's spec folder (the model's two pictures come
 # from `make model-sndr`) ----
 SPEC_DIR  ?= build/signoff/mocshuntsar/spec
 PLOTS     := code_vs_current gain_drift offset noise wake
-.PHONY: plots
-plots:
+.PHONY: plots gnuplot
+plots: gnuplot
 	@for plot in $(PLOTS); do tclsh doc/plots/$$plot.tcl $(SPEC_DIR) || exit 1; done
 
 clean:
