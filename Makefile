@@ -139,6 +139,10 @@ ref-layout: netlists logic layout
 MODEL_LONG := build/signoff/mocshuntsar.sim.model/spec/model/typ/model
 model-sndr: netlists logic layout
 	MODEL_RECORDS=long signoff sim $(CONFIG) model --corner typ
+	@echo "model-sndr: the long records at typ ($(MODEL_LONG)/../command.log)"
+	@grep -E '^(sndr_db|sfdr_db|enob_bits|inl_lsb|dnl_lsb|missing_codes) = ' $(MODEL_LONG)/../command.log \
+	    | grep -c . | grep -qx 6 || { echo "model-sndr: the model printed no SNDR, SFDR, ENOB, INL, DNL or missing codes"; exit 1; }
+	@grep -E '^(sndr_db|sfdr_db|enob_bits|inl_lsb|dnl_lsb|missing_codes) = ' $(MODEL_LONG)/../command.log
 	@$(MAKE) -s gnuplot
 	tclsh doc/plots/spectrum.tcl $(MODEL_LONG)/spectrum.dat doc/img/model_spectrum.png
 	tclsh doc/plots/inl.tcl $(MODEL_LONG)/inl.dat doc/img/model_inl.png

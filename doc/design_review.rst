@@ -387,3 +387,94 @@ Review of the circuit over corners
      - They name the part, the specification or the review finding.
      - ``grep`` of the tree.
      - handled
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+This review read the plan for input chopping and the drawn DAC, with arithmetic on figures already
+measured. Nothing of it is built yet, so every finding is open and stands in ``signoff/pending``
+(``chop`` and ``cdac-layout``) until the part it guards lands. The fixes below are the plan's
+conventions and budgets from now on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 7 30 22 5
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - State
+   * - PR-1
+     - The converter rounds down, so with a bitwise-inverted swapped phase the pair sum sits at 1023
+       at zero current; read against 1024 that is 52 uV (5.2 mA), 2.6 times the residual row, which
+       the thresholds' residual cannot see. Inverting as 1024 - raw wraps raw 0.
+     - Serious
+     - Bitwise inversion; the pin table states that S = A + ~B reads 1023 at zero current.
+     - To come with chopping: logic cases at raw 0, 1, 511, 512, 1022 and 1023 in both phases; the
+       model's mean pair sum at 0 A less 1023 beside the residual.
+     - open
+   * - PR-2
+     - Two more searches to 2 uV from +-5.1 mV cost about 910 CPU-minutes; a two-clock step leaves
+       7-17% of the previous difference in the preamp's storage.
+     - Serious
+     - Three clocks a step; both chopped searches seeded from the CHOP = 0 threshold of the same run,
+       six decisions each, interleaved (about +210 CPU-minutes); CI within 105 minutes on 8 cores.
+     - To come with chopping: a null run and a half-step repeat print the bench's floor.
+     - open
+   * - PR-3
+     - The reference-noise repair at C_dec = 12 pF leaves 69.3 uV at +4 A against 70, which the drawn
+       DAC's parasitic uses.
+     - Serious
+     - Aim at 65 uV at +4 A, fast; the DAC layout's budget +0.2 pF a side, alpha_diff >= 0.92, as an own
+       row.
+     - The noise bench's row at +4 A (see WR-2); the alpha row comes with the drawn DAC.
+     - open
+   * - PR-4
+     - Magic's flat extraction of the DAC gives some 2 x 1024 capacitors with series resistors, which
+       undoes the lumping's time saving and brings back the per-unit charge loss; merging with m gives
+       each bit one mismatch draw.
+     - Serious
+     - Sign off on the project's own extracted netlist, each bit one cap_cmim of its units' summed
+       area and perimeter plus the extracted wiring, written by a committed script and checked against
+       Magic's flat extraction (bit weights, C_side, alpha within 0.1%).
+     - To come with the drawn DAC.
+     - open
+   * - PR-5
+     - The previous code's memory changes sign under chopping, so the pair's gain may differ by 0.2%.
+     - Lesser
+     - Print the chopped +-4 A gain beside the CHOP = 0 gain.
+     - To come with chopping.
+     - open
+   * - PR-6
+     - An 11-bit pair sum in the logic costs about 25 flops and 0.3-0.4 uA at fast, 85 C.
+     - Lesser
+     - Prefer a phase output, or count the sum against ``pd_current``.
+     - To come with chopping (bench ``pd``).
+     - open
+   * - PR-7
+     - The first pair after wake differs, because phase A has no previous conversion.
+     - Lesser
+     - The wake bench prints the first pair at 0 A.
+     - To come with chopping.
+     - open
+   * - PR-8
+     - Within the offset of full scale only one phase clips.
+     - Lesser
+     - A datasheet note.
+     - To come with chopping.
+     - open
+   * - PR-9
+     - A CHOP edge between the swap and the inversion inverts an unswapped code (+4 A: 893 becomes 130).
+     - Lesser
+     - One registered phase bit, sampled before SMP_B rises, drives the swap, the inversion and the
+       phase output; PD resets it.
+     - To come with chopping: a logic case with CHOP changing at each edge of the cycle.
+     - open
+   * - PR-10
+     - A chopped pair in ``typ`` stretches it from 20 to about 32 us.
+     - Lesser
+     - Read the chopped pair in ``wake`` instead.
+     - To come with chopping.
+     - open
