@@ -39,8 +39,11 @@ bench through signoff/ptat_core.toml, then the drift bench on the extracted core
 `make model-sndr` (the model's long records at typical: a 65536-point tone and a ramp of 256
 conversions a code, printed as SNDR, SFDR, ENOB, INL and DNL and drawn as doc/img/model_spectrum.png and
 model_inl.png; about 11 minutes), `make plots SPEC_DIR=...` (the datasheet's other pictures from a
-run's spec folder). These two draw with gnuplot, which the machine image lacks: install it first
-(`apt-get install gnuplot-nox`).
+run's spec folder). These two draw with gnuplot, which the machine image lacks, so they install
+Debian's gnuplot-nox first where it is missing (`make gnuplot`, as root); `make model-sndr` prints its
+figures before that step. On a fresh clone of 2e3d58e with an empty HOME, on a machine without gnuplot,
+`make model-sndr` built everything, printed SNDR 54.38 dB and INL 0.25 LSB, installed gnuplot and drew
+both pictures (byte-identical to the committed ones) in 17.6 minutes.
 
 **Sign-off.** The project needs `signoff`, the project's tested sign-off command, on PATH. `make
 test` runs `signoff run signoff/mocshuntsar.toml`; its last line is the verdict, and only
