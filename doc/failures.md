@@ -404,3 +404,20 @@ rows conversion_typ, conversion_corners and bias_startup, which read the same fi
    same deck ran. It ran with ngspice's default options, or with 1 kOhm and 1 pF at PD. PD now comes
    through 1 kOhm and 1 pF in that deck, as CLK does.
 
+
+## The self-heating stall, tried again (2026-12-21)
+
+1. Open, and not mended by any option that CI can afford. Two deterministic reproducers were run:
+   the pd bench of dd36fa6 at slow, which stops at 0.529 us of its -40 C power-up, and the offset
+   bench of 9dabe8a at typ with its 43.99 us breakpoint taken out, which stops at 44.01 us of its
+   -40 C transient. Each names the core's Q1 after 'The temperature limiting function received NaN'.
+   The pd bench of 9dabe8a at slow (a corner where CI does not run it) stops the same way at 0.447 us.
+   Variants of the first, each with one option added to the configuration's, stopped at the same
+   instant: gmin 1e-10 (in place of 1e-11), itl4 100, abstol 1e-13, maxord 2, rshunt 1e12. Only a
+   smaller chgtol cleared it (ngspice's default is 1e-14): 1e-15 and 1e-16 both ran all three
+   temperatures. chgtol 1e-15 also cleared the offset reproducer, with the same figures as the CI run
+   (offset 10 uV, shift 22.89 uV at typ). The cost rules it out: that offset run took 1457 s against
+   about 780 s with the breakpoint (1.9 times), and the pd bench at fast took 126 s (1e-15) and 134 s
+   (1e-16) against 112 s. On every whole-macro run that would take the whole CI run past its 95
+   minutes. So the breakpoint in the offset bench stays, the VDDD drop while converting stays on
+   signoff/pending (pd-vddd-drop), and chgtol 1e-15 is the candidate once CI's time allows it.
