@@ -24,6 +24,13 @@ module sar_ctrl #(
         else    sync <= {sync[0], 1'b0};
     wire rst = sync[1];
 
+    // Gate the clock in reset
+    // Only the synchroniser sees CLK while PD is held, so a running clock toggles nothing else. The
+    // gate's latch takes the enable while CLK is low, so the first gated edge is the one after the
+    // release edge, the first edge that the flops took before the gate was added.
+    logic gclk;
+    sar_ctrl_clock_gate u_gate (.clk, .enable(!rst), .gclk);
+
     logic [3:0] cyc;                 // cycle of the conversion, 0..11
     logic [3:0] wake;                // clocks since release, saturating at WAKE_CYCLES
     logic       latch_en;            // LATCH may rise in the low half of this cycle
@@ -41,7 +48,7 @@ module sar_ctrl #(
                           (cyc == LAST)          ? 4'd0 : cyc + 4'd1;
 
     // Sequence sampling and trials
-    always_ff @(posedge clk or posedge rst)
+    always_ff @(posedge gclk or posedge rst)
         if (rst) begin
             cyc      <= LAST;
             wake     <= 4'd0;
@@ -70,16 +77,38 @@ module sar_ctrl #(
     // Load DOUT at the end of a conversion
     // DOUT is cleared in reset, so it is never unknown. It reads 0 through PD and until the first
     // DRDY after the release.
-    always_ff @(posedge clk or posedge rst)
+    always_ff @(posedge gclk or posedge rst)
         if (rst)               dout <= 10'd0;
         else if (cyc == 4'd10) dout <= {bp[9:1], ~cmp};
 
     // Move SMP_B on the falling edge
-    always_ff @(negedge clk or posedge rst)
+    always_ff @(negedge gclk or posedge rst)
         if (rst) smp_b <= 1'b1;
         else     smp_b <= (cyc == LAST);
 
     // Drive the DAC and the latch
+    // LATCH takes the ungated CLK: latch_en is 0 in reset, and the gate's delay adds to the
+    // margin of latch_en against CLK's rise at the gate (FR-11).
     assign bn    = ~bp;
     assign latch = latch_en & ~clk;  // enable is steady through the low half
+endmodule
+
+// Clock gate
+// Synthesis places the kit's integrated gate (a latch open while CLK is low, then an AND), and the
+// simulators run the same two parts as RTL. Both Yosys runs define SYNTHESIS. The platform's
+// OPENROAD_CLKGATE is not used, because it maps to a plain wire unless a define is set for the
+// whole flow, and its file would have to join every simulator's build.
+module sar_ctrl_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gclk
+);
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 u_cell (.CLK(clk), .GATE(enable), .GCLK(gclk));
+`else
+    logic enable_held;
+    always_latch
+        if (!clk) enable_held = enable;
+    assign gclk = clk & enable_held;
+`endif
 endmodule

@@ -2,8 +2,8 @@
 # transistor benches (typ, pd). Run by `make logic` (yosys -c rtl/synth.tcl); writes build/logic/.
 yosys -import
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-read_slang rtl/sar_ctrl.sv --top sar_ctrl
 read_liberty -lib $lib
+read_slang -D SYNTHESIS rtl/sar_ctrl.sv --top sar_ctrl
 synth -top sar_ctrl -flatten
 dfflibmap -liberty $lib
 abc -liberty $lib
