@@ -119,7 +119,7 @@ flow-spice: build/logic/sar_ctrl_routed.spice
 	@grep -qE '^code += 1023$$' build/flow/check/ngspice.log || { echo "flow-spice: the routed cells did not convert"; exit 1; }
 build/logic/sar_ctrl_routed.spice: $(ROUTED_V) tools/v2spice.py
 	$(PYTHON) tools/v2spice.py $< $(KITCELLS) sar_ctrl $@ VDDD VSS $(LOGIC_PORTS)
-$(ROUTED_V): rtl/sar_ctrl.sv flow/config.mk flow/sar_ctrl.sdc flow/make_tracks.tcl flow/fastroute.tcl
+$(ROUTED_V): rtl/sar_ctrl.sv flow/config.mk flow/sar_ctrl.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/clock_gates.tcl
 	flow/run.sh
 
 # ---- runs (the platform's targets): signoff sim on the configuration ----

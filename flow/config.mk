@@ -19,13 +19,19 @@ export TYP_LIB_FILES     = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
+# Leave the ports unbuffered
+# Every output drives a few gates of the analog blocks next to the macro at 1 MHz, and each port
+# buffer only adds its leakage in power-down.
+export DONT_BUFFER_PORTS = 1
+
 # Floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 
-# Build the clock tree within the fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Copy the clock gate instead of a clock tree
+# flow/clock_gates.tcl gives each group of 8 flops its own gate and leaves every clock net to its
+# driver, so that no clock buffer leaks in power-down.
+export PRE_CTS_TCL = $(FLOW_DIR)/clock_gates.tcl
 
 # Put the tracks on the cells' grid
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl

@@ -404,3 +404,10 @@ rows conversion_typ, conversion_corners and bias_startup, which read the same fi
    same deck ran. It ran with ngspice's default options, or with 1 kOhm and 1 pF at PD. PD now comes
    through 1 kOhm and 1 pF in that deck, as CLK does.
 
+4. With the clock gated in reset (WR-1), the first routed run missed the LATCH gate margin:
+   -0.203 ns at slow, -0.087 ns at fast (row `flow_latch_gate`, `flow/run.sh`, 2026-12-21). TritonCTS
+   built one tree for the ungated CLK, which reached the LATCH gate through two buf_4, and another
+   behind the clock gate, so CLK's rise arrived at the gate after latch_en had moved. The tree also
+   added 16 buf_4 and 8 dummy loads that leak in power-down. Fixed by building no tree:
+   flow/clock_gates.tcl gives each group of 8 flops its own copy of the clock gate, and every clock
+   net keeps its driver. The margin is then 0.242 ns, and worst hold slack at fast 0.122 ns.
