@@ -9,15 +9,23 @@
 
 * ---- Parameters ----
 * no current in the shunt; its low end at 0.1 V
-.param ish=0 vcm=0.1
+.param ish=0 vcm=0.1 tck=1u
 
 * ---- Force ----
 vdda VDDA 0 pwl(0 0 1u {vdd_hv})
 vddd VDDD 0 pwl(0 0 1u {vdd})
 vpd PD 0 pwl(0 0 1u {vdd})
-vclk CLK 0 0
 rsh INP INN 0.01
 vcm INN 0 {vcm}
+
+* ---- Drive the clock through the fixture's 1 kOhm and 1 pF
+* CLK stays high from the supplies' ramp to 6 us, low from 6 to 9.5 us, and runs at 1 MHz from
+* 9.5 us. The two sources in series replace the fixture's one pulse source, so that the three
+* states share one ramp.
+vclkh CLKS CLKR pwl(0 0 1u {vdd} 6u {vdd} {6u+1n} 0)
+vclkr CLKR 0 pulse(0 {vdd} 9.5u 1n 1n {tck/2-1n} {tck})
+rclk CLKS CLK 1k
+cclk CLK 0 1p
 
 * ---- DUT ----
 xdut VDDA VDDD 0 INP INN CLK PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY mocshuntsar
@@ -25,51 +33,137 @@ xdut VDDA VDDD 0 INP INN CLK PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY mocshuntsar
 * ---- Probe ----
 .save i(vdda) i(vddd) i(v.xdut.xana.vals) i(v.xdut.xana.vabs) i(v.xdut.xana.vabp)
 .save i(v.xdut.xana.vabn) i(v.xdut.xana.vapr) i(v.xdut.xana.vdls) i(v.xdut.xana.vddc)
-.save i(v.xdut.xana.vdlt) v(xdut.xana.VP) v(xdut.xana.VN)
+.save i(v.xdut.xana.vdlt) v(xdut.xana.VP) v(CLK)
 
 * ---- Control ----
 .control
 
-* pin: PD = 1 from the start of both supplies' ramp, CLK low, read 15-20 us at the corner's temperature
-tran 20n 20u uic
-meas tran ia avg i(vdda) from=15u to=20u
-meas tran id avg i(vddd) from=15u to=20u
-meas tran i_ls avg i(v.xdut.xana.vals) from=15u to=20u
-meas tran i_bias avg i(v.xdut.xana.vabs) from=15u to=20u
-meas tran i_bufp avg i(v.xdut.xana.vabp) from=15u to=20u
-meas tran i_bufn avg i(v.xdut.xana.vabn) from=15u to=20u
-meas tran i_pre avg i(v.xdut.xana.vapr) from=15u to=20u
-meas tran i_lsd avg i(v.xdut.xana.vdls) from=15u to=20u
-meas tran i_dac avg i(v.xdut.xana.vddc) from=15u to=20u
-meas tran i_lat avg i(v.xdut.xana.vdlt) from=15u to=20u
-meas tran vp find v(xdut.xana.VP) at=20u
-let total = -(ia + id)*1e6
-let logic = (-id - i_lsd - i_dac - i_lat)*1e6
-echo "pd_current_ua = $&total"
-let x = -ia*1e6
-echo "ivdda_ua = $&x"
-let x = -id*1e6
-echo "ivddd_ua = $&x"
-let x = i_ls*1e9
-echo "ls_up_na = $&x"
-let x = i_bias*1e9
-echo "ptat_bias_na = $&x"
-let x = i_bufp*1e9
-echo "ref_buf_p_na = $&x"
-let x = i_bufn*1e9
-echo "ref_buf_n_na = $&x"
-let x = i_pre*1e9
-echo "preamp_na = $&x"
-let x = i_lsd*1e9
-echo "ls_up_vddd_na = $&x"
-let x = i_dac*1e9
-echo "cdac_na = $&x"
-let x = i_lat*1e9
-echo "latch_na = $&x"
-let x = logic*1e3
-echo "logic_na = $&x"
-echo "vp_v = $&vp"
-let tend = time[length(time)-1]*1e6
-echo "t_end_us = $&tend"
+* PD = 1 from the start of both supplies' ramp. The states are read over 4-6 us (high), 7-9 us (low)
+* and 11-14 us (running, three periods), at -40, 27 and 85 C. The logic's leakage, nearly all of the
+* current, settles within the ramp. At -40 C a longer run that read the same states over 15-20, 22-25
+* and 30-35 us gave 0.1-1.1% less (pd bench at fast, 2026-12-21): each supply was still settling by
+* a fraction of a nA, so the short run errs high. pd_current_ua is the worst state at the
+* corner's own temperature, the header's .temp.
+set corner_temp = $temp
+set pd_worst = 0
+set corner_runs = 0
+set t_min = 1e9
+
+foreach tc -40 27 85
+  set tag = $tc
+  if $tc = -40
+    set tag = m40
+  end
+  option temp=$tc
+  tran 20n 14u uic
+  set worst = 0
+
+  foreach k 1 2 3
+    * read the supplies in one state
+    if $k = 1
+      set state = high
+      let t0 = 4u
+      let t1 = 6u
+    end
+    if $k = 2
+      set state = low
+      let t0 = 7u
+      let t1 = 9u
+    end
+    if $k = 3
+      set state = run
+      let t0 = 11u
+      let t1 = 14u
+    end
+    meas tran ia avg i(vdda) from=$&t0 to=$&t1
+    meas tran id avg i(vddd) from=$&t0 to=$&t1
+    meas tran i_lsd avg i(v.xdut.xana.vdls) from=$&t0 to=$&t1
+    meas tran i_dac avg i(v.xdut.xana.vddc) from=$&t0 to=$&t1
+    meas tran i_lat avg i(v.xdut.xana.vdlt) from=$&t0 to=$&t1
+    let total = -(ia + id)*1e6
+    let vdda_ua = -ia*1e6
+    let vddd_ua = -id*1e6
+    let logic_ua = (-id - i_lsd - i_dac - i_lat)*1e6
+    echo "pd_current_{$state}_{$tag}_ua = $&total"
+    echo "pd_{$state}_{$tag}_vdda_ua = $&vdda_ua"
+    echo "pd_{$state}_{$tag}_vddd_ua = $&vddd_ua"
+    echo "pd_{$state}_{$tag}_logic_ua = $&logic_ua"
+    if total > $worst
+      set worst = "$&total"
+    end
+
+    * keep the corner's figures, and the blocks of its worst state
+    if $tc = $corner_temp
+      let corner_runs = $corner_runs + 1
+      set corner_runs = "$&corner_runs"
+      echo "pd_current_{$state}_ua = $&total"
+      echo "pd_{$state}_vdda_ua = $&vdda_ua"
+      echo "pd_{$state}_vddd_ua = $&vddd_ua"
+      echo "pd_{$state}_logic_ua = $&logic_ua"
+      if total > $pd_worst
+        set pd_worst = "$&total"
+        set pd_worst_state = $state
+        meas tran i_ls avg i(v.xdut.xana.vals) from=$&t0 to=$&t1
+        meas tran i_bias avg i(v.xdut.xana.vabs) from=$&t0 to=$&t1
+        meas tran i_bufp avg i(v.xdut.xana.vabp) from=$&t0 to=$&t1
+        meas tran i_bufn avg i(v.xdut.xana.vabn) from=$&t0 to=$&t1
+        meas tran i_pre avg i(v.xdut.xana.vapr) from=$&t0 to=$&t1
+        meas tran vp find v(xdut.xana.VP) at=$&t0
+        let x = i_ls*1e9
+        set ls_up_na = "$&x"
+        let x = i_bias*1e9
+        set ptat_bias_na = "$&x"
+        let x = i_bufp*1e9
+        set ref_buf_p_na = "$&x"
+        let x = i_bufn*1e9
+        set ref_buf_n_na = "$&x"
+        let x = i_pre*1e9
+        set preamp_na = "$&x"
+        let x = i_lsd*1e9
+        set ls_up_vddd_na = "$&x"
+        let x = i_dac*1e9
+        set cdac_na = "$&x"
+        let x = i_lat*1e9
+        set latch_na = "$&x"
+        let x = logic_ua*1e3
+        set logic_na = "$&x"
+        set vp_v = "$&vp"
+      end
+    end
+  end
+  echo "pd_current_{$tag}_ua = $worst"
+
+  * check the run's end and the running clock at the pin
+  meas tran clk_swing pp v(CLK) from=11u to=14u
+  echo "pd_clk_swing_{$tag}_v = $&clk_swing"
+  if $tc = $corner_temp
+    echo "pd_clk_swing_v = $&clk_swing"
+  end
+  let x = time[length(time)-1]*1e6
+  echo "t_end_{$tag}_us = $&x"
+  if x < $t_min
+    set t_min = "$&x"
+  end
+end
+
+* print the judged figure and the worst state's blocks
+* A corner whose temperature is none of the three gets no figure, so that its row fails.
+if $corner_runs = 3
+  echo "pd: the worst clock state at $corner_temp C is $pd_worst_state"
+  echo "pd_current_ua = $pd_worst"
+else
+  echo "pd: $corner_runs states read at the corner's $corner_temp C, 3 needed: no pd_current_ua"
+end
+echo "ls_up_na = $ls_up_na"
+echo "ptat_bias_na = $ptat_bias_na"
+echo "ref_buf_p_na = $ref_buf_p_na"
+echo "ref_buf_n_na = $ref_buf_n_na"
+echo "preamp_na = $preamp_na"
+echo "ls_up_vddd_na = $ls_up_vddd_na"
+echo "cdac_na = $cdac_na"
+echo "latch_na = $latch_na"
+echo "logic_na = $logic_na"
+echo "vp_v = $vp_v"
+echo "t_end_us = $t_min"
 .endc
 .end
