@@ -19,7 +19,7 @@ vcmp cmpsrc 0 0
 rclk clksrc CLK 1k
 cclk CLK 0 1p
 xck1 CLK1 CLK VDDD 0 sg13g2_buf_1
-xck2 CLKI CLK1 VDDD 0 sg13g2_buf_4
+xck2 CLKI CLK1 VDDD 0 sg13g2_buf_1
 rpd pdsrc PD 1k
 cpd PD 0 1p
 rcmp cmpsrc CMP 1k

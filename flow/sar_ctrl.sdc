@@ -2,9 +2,9 @@
 current_design sar_ctrl
 
 # Clock
-# CLK reaches the macro through the top level's two kit buffers, so the pin sees a buf_4.
+# CLK reaches the macro through the top level's two kit buffers, so the pin sees a buf_1.
 create_clock -name clk -period 1000 [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports clk]
 
 # Derate
 set_timing_derate -early 0.95

@@ -54,8 +54,10 @@ xana VDDA VDDD VSS INP INN PD SMP_T SMP_B LATCH
 + BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 CMP mocshuntsar_analog
 * clock input: the pin sees the bench's 1 kOhm and 1 pF; two kit buffers square the edge
+* The second is a buf_1: the logic's CLK net has four loads and no tree, and a buf_4 toggling in
+* power-down drew about 33 nA more (fast, 85 C).
 xck1 CLK1 CLK VDDD VSS sg13g2_buf_1
-xck2 CLKI CLK1 VDDD VSS sg13g2_buf_4
+xck2 CLKI CLK1 VDDD VSS sg13g2_buf_1
 xlog CLKI PD CMP SMP_T SMP_B LATCH
 + BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0

@@ -409,5 +409,6 @@ rows conversion_typ, conversion_corners and bias_startup, which read the same fi
    built one tree for the ungated CLK, which reached the LATCH gate through two buf_4, and another
    behind the clock gate, so CLK's rise arrived at the gate after latch_en had moved. The tree also
    added 16 buf_4 and 8 dummy loads that leak in power-down. Fixed by building no tree:
-   flow/clock_gates.tcl gives each group of 8 flops its own copy of the clock gate, and every clock
-   net keeps its driver. The margin is then 0.242 ns, and worst hold slack at fast 0.122 ns.
+   flow/clock_gates.tcl puts one buf_1 after the clock gate for each group of 8 flops, and every
+   clock net keeps its driver. The margin is then 0.320 ns, and the worst hold slack at fast
+   0.121 ns.
