@@ -39,17 +39,22 @@ xdut VDDA VDDD 0 INP INN CLK PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY mocshuntsar
 .control
 
 * PD = 1 from the start of both supplies' ramp. The states are read over 4-6 us (high), 7-9 us (low)
-* and 11-14 us (running, three periods), at -40, 27 and 85 C. The logic's leakage, nearly all of the
-* current, settles within the ramp. At -40 C a longer run that read the same states over 15-20, 22-25
-* and 30-35 us gave 0.1-1.1% less (pd bench at fast, 2026-12-21): each supply was still settling by
-* a fraction of a nA, so the short run errs high. pd_current_ua is the worst state at the
-* corner's own temperature, the header's .temp.
+* and 11-14 us (running, three periods). The logic's leakage, nearly all of the current, settles
+* within the ramp. At -40 C a longer run that read the same states over 15-20, 22-25 and 30-35 us gave
+* 0.1-1.1% less (pd bench at fast, 2026-12-21): each supply was still settling by a fraction of a nA,
+* so the short run errs high. pd_current_ua is the worst state at the corner's own temperature, the
+* header's .temp.
+
+* Run the corner's temperature only
+* A run costs about 3.3 CPU-minutes at fast. The list takes -40 27 85 for a study of all three (the
+* figures are then named by temperature); at fast 85 C was the worst by far (README).
 set corner_temp = $temp
+set temperatures = ( $corner_temp )
 set pd_worst = 0
 set corner_runs = 0
 set t_min = 1e9
 
-foreach tc -40 27 85
+foreach tc $temperatures
   set tag = $tc
   if $tc = -40
     set tag = m40
@@ -147,7 +152,7 @@ foreach tc -40 27 85
 end
 
 * print the judged figure and the worst state's blocks
-* A corner whose temperature is none of the three gets no figure, so that its row fails.
+* Without the three states at the corner's temperature there is no figure, so that its row fails.
 if $corner_runs = 3
   echo "pd: the worst clock state at $corner_temp C is $pd_worst_state"
   echo "pd_current_ua = $pd_worst"
