@@ -34,6 +34,7 @@ xdut VDDA VDDD 0 INP INN CLK PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY mocshuntsar
 .save i(vdda) i(vddd) i(v.xdut.xana.vals) i(v.xdut.xana.vabs) i(v.xdut.xana.vabp)
 .save i(v.xdut.xana.vabn) i(v.xdut.xana.vapr) i(v.xdut.xana.vdls) i(v.xdut.xana.vddc)
 .save i(v.xdut.xana.vdlt) v(xdut.xana.VP) v(CLK)
+.save v(DRDY) v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 
 * ---- Control ----
 .control
@@ -143,6 +144,19 @@ foreach tc $temperatures
   echo "pd_clk_swing_{$tag}_v = $&clk_swing"
   if $tc = $corner_temp
     echo "pd_clk_swing_v = $&clk_swing"
+  end
+
+  * check that DOUT and DRDY stay low in every state
+  set out_max = 0
+  foreach pin DRDY D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
+    meas tran pin_max max v($pin) from=2u to=14u
+    if pin_max > $out_max
+      set out_max = "$&pin_max"
+    end
+  end
+  echo "pd_outputs_max_{$tag}_v = $out_max"
+  if $tc = $corner_temp
+    echo "pd_outputs_max_v = $out_max"
   end
   let x = time[length(time)-1]*1e6
   echo "t_end_{$tag}_us = $&x"
