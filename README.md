@@ -174,6 +174,9 @@ when the P top plate is above the N top plate, so a trial bit is kept when CMP i
 PD resets the logic at once, and a two-flop synchroniser releases it on the second rising edge after
 PD falls. The first conversion starts WAKE_CYCLES (5) clocks later, so the first DRDY comes 19 clocks
 after that edge and carries a real code. An illegal cycle count returns to cycle 11 without a DRDY.
+While the reset is held, a clock gate stops CLK to every flop but the synchroniser's two. The gate
+opens for the first edge after the release edge, which is the first edge the logic would count
+without it, so none of these timings moves.
 
 ## Benches
 
@@ -190,7 +193,7 @@ kit's cells in `typ` and `pd`, and the same RTL in ngspice's d_cosim in `drift` 
 | drift | At -40, 27 and 85 C, five conversions: -4, 0, +4 A at a common mode of 0 V, then +4 and -4 A at 0.2 V | Each code, and a reading below one LSB (the bit-0 trial code less the top-plate residue over alpha_diff from the MSB and bit-8 trials of the same conversion, FR-3). bench/measure/drift.tcl gives the gain drift after the 27 C correction, the code-only drift and the spread of reading less code |
 | offset | The analog macro under the bench's own sequencer (bench/offset_search.sv in d_cosim): sample, MSB trial, decision, 3 clocks a step, the input bisected inside one transient per temperature, 9 decisions at 0 V and 8 at 0.2 V to a 20 uV bracket | bench/measure/offset.tcl gives the offset before trim and its shift after the 27 C zero reading, carried in codes with VREF at each temperature (FR-1); the shift in volts beside it, unjudged |
 | wake | Power-up in both supply orders with PD held at 1, PD released 10 ns after a rising CLK edge, +4 A | bench/measure/wake.tcl gives the time from the release to the first code within 2 LSB of the settled one; the bench prints VREF's settling time and its error at the first MSB decision (FR-6) |
-| pd | The macro in power-down from the power-up, PD = 1, CLK stopped, logic as cells (their leakage counted) | The current from each supply branch over the last 5 us of 20 |
+| pd | The macro in power-down from the power-up, PD = 1, logic as cells (their leakage counted); CLK through 1 kOhm and 1 pF held high to 6 us, low to 9.5 us, then running at 1 MHz | The current from each supply branch in each clock state (4-6, 7-9 and 11-14 us); the figure is the worst state |
 | pd_vddd | The same macro with VDDD held at 0 while VDDA ramps, at -40, 27 and 85 C | Each VDDA branch 1.06-1.11 ms after the ramp |
 | collector | Three copies of ls_up, ptat_bias and ptat_core at VDDA 3.6 V: PD toggled; VDDA ramped with VDDD at 0; VDDD dropped while PD = 0 | The highest npn13G2 collector in every state; PD_HV and the loop current after VDDD fell (DR-12) |
 | core | ls_up, ptat_bias and ptat_core at -40, 27 and 85 C, ideal loads on the bias outputs | VREF, its residue against the shunt's law and against an exact PTAT, the loop current, VP and VN at the ends of the range |
@@ -293,9 +296,19 @@ kit's cells in `typ` and `pd`, and the same RTL in ngspice's d_cosim in `drift` 
   devices carry no mismatch, so no block bench gives a comparator offset, and the converter's own
   offset (charge injection, the dummy unit's half LSB) shows only in the whole macro. It moves no
   figure that the model is judged on.
-- **The routed cells are in `typ`, `pd` and `pd_vddd`** instead of the Yosys netlist. The flow adds
-  buffers (215 cells against 155), and the power-down current at fast rose from 1.40 to 1.78 uA
-  (VDDD's leakage), still within 2 uA.
+- **The routed cells are in `typ`, `pd` and `pd_vddd`** instead of the Yosys netlist. The flow first
+  added port buffers and a clock tree (215 cells against 155), and the power-down current at fast
+  rose from 1.40 to 1.78 uA (VDDD's leakage). Both are gone now (below): 166 routed cells.
+- **The clock is gated while PD holds the logic in reset** (WR-1). With CLK running through the
+  fixture's 1 kOhm and 1 pF, every flop and the clock tree toggled in reset, and the macro drew
+  3.14 uA at fast, 85 C. Now CLK reaches only the synchroniser, the clock gate and LATCH's gate, the
+  top level's second clock buffer is a buf_1 (was buf_4), and the gated side has one buf_1 for each
+  8 flops instead of a tree. `pd` at fast (commit 9a83d82) reads 1.36 uA with CLK stopped high,
+  1.37 uA stopped low and 1.50 uA running (VDDD 1.495 uA, VDDA 2 nA), so the running clock sets the
+  figure. The same states at 27 and -40 C gave at most 0.35 and 0.18 uA (the bench with all three
+  temperatures, commit 656d5de). The typ bench (commit 656d5de) gave 377.2 uW (VDDD 3.19 uA) and code
+  892, as before. The leakage of the stopped logic, 1.28-1.29 uA at fast, 85 C, is what is left, and
+  by the kit's slow Liberty (cell_leakage_power) the 34 reset flops carry half of it.
 
 ## Noise budget at fast, 85 C (FR-2)
 
@@ -371,6 +384,13 @@ The flow is given the kit's Liberty files, because the platform's copies are an 
 its pins sit on the top and bottom edges only, because Metal3 pins at the side edges land between
 the power ring's via stacks.
 
+The clock gate in the RTL (module sar_ctrl_clock_gate) is the kit's sg13g2_lgcp_1 when Yosys reads
+it with SYNTHESIS defined, and the same latch and AND gate in Verilator, Icarus and d_cosim. The flow
+builds no clock tree. Before clock tree synthesis, flow/clock_gates.tcl puts one buf_1 after the gate
+for each group of at most 8 flops (the kit's fanout limit), and TritonCTS then leaves every clock net
+to its driver. The ports are not buffered either. At 1 MHz neither is needed, and every such buffer
+leaks in power-down. Hold is timed at the fast Liberty as before.
+
 `make logic` writes the routed cells as build/logic/sar_ctrl_routed.spice (tools/v2spice.py, in the
 port order of the Yosys netlist, without wire parasitics), and the benches `typ`, `pd` and `pd_vddd`
 simulate them. `make flow-spice` converts once with those cells and CMP at 0 in a short deck
@@ -399,7 +419,8 @@ simulate them. `make flow-spice` converts once with those cells and CMP at 0 in 
     layout/ptat_core.tcl               the drawn reference core (Magic); layout/marks.py adds the resistor
                                        marks Magic omits; layout/png.py draws doc/img/ptat_core_layout.png
     flow/                              sar_ctrl through the stock OpenROAD flow: config.mk, sar_ctrl.sdc,
-                                       run.sh (the bench `flow`), sta.tcl, violations.tcl
+                                       run.sh (the bench `flow`), sta.tcl, violations.tcl,
+                                       clock_gates.tcl (the gated clock's buffers)
     signoff/mocshuntsar.toml           the configuration; mocshuntsar.limits.toml the locked copy;
                                        pending the open list
     signoff/ptat_core.toml             the drawn core alone (kind analog): DRC, LVS, extraction, bench
