@@ -28,9 +28,9 @@ export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 
-# Copy the clock gate instead of a clock tree
-# flow/clock_gates.tcl gives each group of 8 flops its own gate and leaves every clock net to its
-# driver, so that no clock buffer leaks in power-down.
+# Build no clock tree
+# flow/clock_gates.tcl puts one buf_1 after the clock gate for each group of 8 flops and leaves every
+# clock net to its driver, so that no tree buffer or dummy load leaks in power-down.
 export PRE_CTS_TCL = $(FLOW_DIR)/clock_gates.tcl
 
 # Put the tracks on the cells' grid

@@ -26,8 +26,8 @@ module sar_ctrl #(
 
     // Gate the clock in reset
     // Only the synchroniser sees CLK while PD is held, so a running clock toggles nothing else. The
-    // gate's latch takes the enable while CLK is low, so the first gated edge is the one after the
-    // release edge, the first edge that the flops took before the gate was added.
+    // gate's latch takes the enable while CLK is low, so it passes the first edge after the release
+    // edge, which is the first edge the flops count in any case.
     logic gclk;
     sar_ctrl_clock_gate u_gate (.clk, .enable(!rst), .gclk);
 
