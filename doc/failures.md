@@ -403,7 +403,6 @@ rows conversion_typ, conversion_corners and bias_startup, which read the same fi
    release, with PD driven by an ideal source and nothing else on it, while the Yosys netlist in the
    same deck ran. It ran with ngspice's default options, or with 1 kOhm and 1 pF at PD. PD now comes
    through 1 kOhm and 1 pF in that deck, as CLK does.
-
 4. With the clock gated in reset (WR-1), the first routed run missed the LATCH gate margin:
    -0.203 ns at slow, -0.087 ns at fast (row `flow_latch_gate`, `flow/run.sh`, 2026-12-21). TritonCTS
    built one tree for the ungated CLK, which reached the LATCH gate through two buf_4, and another
