@@ -194,7 +194,7 @@ kit's cells in `typ` and `pd`, and the same RTL in ngspice's d_cosim in `drift` 
 | pd_vddd | The same macro with VDDD held at 0 while VDDA ramps, at -40, 27 and 85 C | Each VDDA branch 1.06-1.11 ms after the ramp |
 | collector | Three copies of ls_up, ptat_bias and ptat_core at VDDA 3.6 V: PD toggled; VDDA ramped with VDDD at 0; VDDD dropped while PD = 0 | The highest npn13G2 collector in every state; PD_HV and the loop current after VDDD fell (DR-12) |
 | core | ls_up, ptat_bias and ptat_core at -40, 27 and 85 C, ideal loads on the bias outputs | VREF, its residue against the shunt's law and against an exact PTAT, the loop current, VP and VN at the ends of the range |
-| refbuf | ref_buf on C_dec alone, and two ref_buf driving a cdac at code 512 into the preamp, ideal PTAT bias | The loop gain broken at FB by double injection (phase margin, unity-gain frequency, gain margin) at each load, the error 450 ns after a kick on 4 pF, gm, offset and output range, power-down current |
+| refbuf (command) | Two copies of the reference chain (ls_up, ptat_bias, ptat_core with 0.2 pF on VP and VN): in one, a ref_buf on VP and one on VN, each on C_dec alone; in the other, the two ref_buf driving a cdac at code 512 into the preamp. IN from the core, IBIAS from ptat_bias, PD through ls_up. bench/refbuf.tcl runs the deck's start-up first and gives its last state to the analyses as nodesets | The loop gain of each buffer broken at FB by double injection (phase margin, unity-gain frequency, gain margin), the error 450 ns after a kick on 4 pF, gm, the loop current and VP, VN at the operating point; the offset also on a third ref_buf with an ideal input |
 | preamp | One preamp loaded by a latch in reset, its offset stored first | Gain, bandwidth, input capacitance, noise at a decision and of the stored sample, settling 450 ns after a full step, the pair's Vsd at input CM 0 and 0.3 V |
 | latch | One latch with inputs alternating -10 uV and +10 uV at VB + 30 mV | Decision time for 10 uV, the sign of four decisions, reset current, energy |
 | cdac | The cdac alone with ideal control levels and references through 50 Ohm | alpha, C_side and the top plate's parasitic, transfer error, trial settling, switch injection, break-before-make, the lowest top plate when SMP_B rises |
