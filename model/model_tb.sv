@@ -55,10 +55,16 @@ module model_tb;
     integer f;
     int n_sine, cycles, n_ramp_per_lsb, rows;
     real amp_lsb, x, current, offset_lsb;
+    string records;
+    bit ramp_only;
     initial begin
+        // +records=ramp runs the ramp alone, which needs VREF at 27 C only
+        if (!$value$plusargs("records=%s", records)) records = "all";
+        ramp_only = records == "ramp";
         foreach (temp_t[i]) begin
+            if (ramp_only && i != 1) continue;
             vref_t[i] = arg_real($sformatf("vref%0d", i));
-            r_t[i]    = arg_real($sformatf("rsh%0d", i));
+            if (!ramp_only) r_t[i] = arg_real($sformatf("rsh%0d", i));
         end
         for (int k = 0; k < 10; k++) adc.c_bit[k] = arg_real($sformatf("c%0d", k));
         adc.c_side  = arg_real("c_side");
@@ -66,8 +72,10 @@ module model_tb;
         adc.sig_ktc = arg_real("sig_ktc");
         adc.sig_cmp = arg_real("sig_cmp");
         adc.sig_ref = arg_real("sig_ref");
-        n_sine      = int'(arg_real("n_sine"));
-        cycles      = int'(arg_real("cycles"));
+        if (!ramp_only) begin
+            n_sine  = int'(arg_real("n_sine"));
+            cycles  = int'(arg_real("cycles"));
+        end
         n_ramp_per_lsb = int'(arg_real("ramp_per_lsb"));
         if (!$value$plusargs("out=%s", out_dir)) $fatal(1, "model: no +out");
         adc.seed(64'(int'(arg_real("seed"))));
@@ -83,51 +91,55 @@ module model_tb;
             $display("model: offset %0.3f LSB from the transistors, %0.2f uV at the input", offset_lsb, adc.v_offset * 1e6);
         end
 
-        // Record the drift conversions, noise off
-        // -4, 0 and +4 A at each temperature, then the gain at 27 C with the shunt 1 C warmer than
-        // the core (CR-8).
-        $display("model: drift conversions, noise off");
-        adc.noise_on = 1'b0;
-        f = $fopen({out_dir, "/model_drift.rec"}, "w");
-        $fdisplay(f, "# model drift record: rec temp_C dt_shunt_C current_A code reading_LSB");
-        rows = 0;
-        for (int d = 0; d < 2; d++) begin
-            dt_shunt = real'(d);
-            foreach (temp_t[i]) begin
-                if (d == 1 && i != 1) continue;
-                vref = vref_t[i];
-                for (int j = -1; j <= 1; j++) begin
-                    current = 4.0 * real'(j);
-                    convert(current * r_shunt(temp_t[i]));
-                    $fdisplay(f, "rec %0.0f %0.0f %0.0f %0d %0.6f", temp_t[i], dt_shunt, current, code, read_lsb);
-                    rows++;
+        if (!ramp_only) begin
+            // Record the drift conversions, noise off
+            // -4, 0 and +4 A at each temperature, then the gain at 27 C with the shunt 1 C warmer than
+            // the core (CR-8).
+            $display("model: drift conversions, noise off");
+            adc.noise_on = 1'b0;
+            f = $fopen({out_dir, "/model_drift.rec"}, "w");
+            $fdisplay(f, "# model drift record: rec temp_C dt_shunt_C current_A code reading_LSB");
+            rows = 0;
+            for (int d = 0; d < 2; d++) begin
+                dt_shunt = real'(d);
+                foreach (temp_t[i]) begin
+                    if (d == 1 && i != 1) continue;
+                    vref = vref_t[i];
+                    for (int j = -1; j <= 1; j++) begin
+                        current = 4.0 * real'(j);
+                        convert(current * r_shunt(temp_t[i]));
+                        $fdisplay(f, "rec %0.0f %0.0f %0.0f %0d %0.6f", temp_t[i], dt_shunt, current, code, read_lsb);
+                        rows++;
+                    end
                 end
             end
-        end
-        $fdisplay(f, "end %0d", rows);
-        $fclose(f);
-        dt_shunt = 0.0;
+            $fdisplay(f, "end %0d", rows);
+            $fclose(f);
+            dt_shunt = 0.0;
 
-        // Record a coherent tone at 27 C, noise on
-        // -1 dBFS: 512 * 10^(-1/20) LSB of amplitude about mid-scale.
-        $display("model: %0d conversions of a -1 dBFS tone, %0d cycles, noise on", n_sine, cycles);
-        adc.noise_on = 1'b1;
-        vref = vref_t[1];
-        amp_lsb = 512.0 * (10.0 ** (-1.0 / 20.0));
-        f = $fopen({out_dir, "/sine.rec"}, "w");
-        $fdisplay(f, "# model sine record at 27 C: tone cycles points; rec input_LSB code");
-        $fdisplay(f, "tone %0d %0d", cycles, n_sine);
-        for (int n = 0; n < n_sine; n++) begin
-            x = 512.0 + amp_lsb * $sin(6.283185307179586 * real'(cycles) * real'(n) / real'(n_sine));
-            convert((x - 512.0) * vref / 512.0);
-            $fdisplay(f, "rec %0.6f %0d", x, code);
+            // Record a coherent tone at 27 C, noise on
+            // -1 dBFS: 512 * 10^(-1/20) LSB of amplitude about mid-scale.
+            $display("model: %0d conversions of a -1 dBFS tone, %0d cycles, noise on", n_sine, cycles);
+            adc.noise_on = 1'b1;
+            vref = vref_t[1];
+            amp_lsb = 512.0 * (10.0 ** (-1.0 / 20.0));
+            f = $fopen({out_dir, "/sine.rec"}, "w");
+            $fdisplay(f, "# model sine record at 27 C: tone cycles points; rec input_LSB code");
+            $fdisplay(f, "tone %0d %0d", cycles, n_sine);
+            for (int n = 0; n < n_sine; n++) begin
+                x = 512.0 + amp_lsb * $sin(6.283185307179586 * real'(cycles) * real'(n) / real'(n_sine));
+                convert((x - 512.0) * vref / 512.0);
+                $fdisplay(f, "rec %0.6f %0d", x, code);
+            end
+            $fdisplay(f, "end %0d", n_sine + 1);
+            $fclose(f);
         end
-        $fdisplay(f, "end %0d", n_sine + 1);
-        $fclose(f);
 
         // Record a slow ramp at 27 C, noise on
         // From half an LSB below code 0 to half an LSB above code 1023, evenly in steps.
         $display("model: ramp, %0d conversions an LSB, noise on", n_ramp_per_lsb);
+        adc.noise_on = 1'b1;
+        vref = vref_t[1];
         f = $fopen({out_dir, "/ramp.rec"}, "w");
         $fdisplay(f, "# model ramp record at 27 C: rec input_LSB code");
         for (int n = 0; n < 1025 * n_ramp_per_lsb; n++) begin

@@ -432,3 +432,10 @@ rows conversion_typ, conversion_corners and bias_startup, which read the same fi
    ptat_bias gives the buffer 3.88 uA at fast where the ideal PTAT source gave 2.98 uA, so gm rises
    from 134 to 168 uS and the unity-gain frequency from 2.28 to 2.78 MHz. Not fixed yet: it is open
    in signoff/pending, with what moves it.
+
+## The model over the DAC's mismatch (2026-12-21)
+
+1. At mismatch samples 2, 3 and 5 the model_mismatch bench stopped in noise.sp ("measure tx
+   when(WHEN): out of interval"): its latch part decides 10 uV once to read the integration time, and a
+   sample's latch offset turned the decision round. The ramp needs only the capacitances from the
+   sample, so VREF and the noise now come from the typical models, as in the model bench.
