@@ -115,11 +115,11 @@ set cside [expr {($cside_p + $cside_n) / 2.0}]
 # Run the noise estimate at the corner
 compose bench/noise.sp noise.sp
 set nf [figures [spice noise]]
-foreach n {alpha ktc_uv stored_uv preamp_uv latch_over_gain_uv refbuf_fs_uv temp_c} { set N($n) [need $nf $n noise.sp] }
+foreach n {alpha ktc_uv stored_uv preamp_uv latch_over_gain_uv ref_uv temp_c} { set N($n) [need $nf $n noise.sp] }
 set ctot [expr {$cside / $N(alpha)}]
 set sig_ktc [expr {hypot($N(ktc_uv), $N(stored_uv) / $N(alpha)) * 1e-6}]
 set sig_cmp [expr {hypot($N(preamp_uv), $N(latch_over_gain_uv)) / $N(alpha) * 1e-6}]
-set sig_ref [expr {$N(refbuf_fs_uv) * 1e-6}]
+set sig_ref [expr {$N(ref_uv) * 1e-6}]
 
 # Run the transistor drift deck
 # The drift bench's own deck, cut to its first two conversions (-4 and +4 A at a common mode of 0 V).
@@ -153,7 +153,7 @@ param p_c_side_pf [expr {$cside * 1e12}] "model_dac.sp, every bottom plate of a 
 param p_alpha [expr {$cside / $ctot}] "noise.sp, C_side / C_tot with the preamp's input"
 param p_sig_ktc_uv [expr {$sig_ktc * 1e6}] "noise.sp at $N(temp_c) C, kT/C and the stored sample"
 param p_sig_cmp_uv [expr {$sig_cmp * 1e6}] "noise.sp at $N(temp_c) C, preamp and latch"
-param p_sig_ref_uv [expr {$sig_ref * 1e6}] "noise.sp at $N(temp_c) C, the buffers on C_dec at full scale"
+param p_sig_ref_uv [expr {$sig_ref * 1e6}] "noise.sp at $N(temp_c) C, the reference chain's .noise on VREF through the preamp's pole"
 lappend plus +c_side=$cside +c_tot=$ctot +sig_ktc=$sig_ktc +sig_cmp=$sig_cmp +sig_ref=$sig_ref
 param p_offset_lsb $offset_lsb "transistor_drift.sp, the mean of the -4 and +4 A readings less 512 at 27 C"
 lappend plus +offset_lsb=$offset_lsb

@@ -11,7 +11,7 @@ foreach where [plot::runs $spec noise _temp_85] {
     puts "noise: reading $log"
     set figures [plot::figures $log]
     set row [list $n [plot::label $where]]
-    foreach name {ktc_uv comparator_at_dac_uv noise_uv refbuf_fs_uv} {
+    foreach name {ktc_uv comparator_at_dac_uv noise_uv noise_p4_uv} {
         lappend row [plot::figure $figures $name $log]
     }
     lappend points $row
@@ -34,6 +34,6 @@ set label "limit 70 uV" at graph 0.82, first 73
 plot $noise using 3:xtic(2) lc rgb '#aec7e8' title "DAC kT/C", \
      '' using 4 lc rgb '#98df8a' title "comparator (preamp, stored sample, latch)", \
      '' using 5 lc rgb '#1f77b4' title "estimate", \
-     '' using 6 lc rgb '#cccccc' title "reference buffers at full scale (not in the estimate)"
+     '' using 6 lc rgb '#cccccc' title "estimate at +4 A, the reference chain included"
 }
 plot::draw $script $png

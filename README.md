@@ -198,7 +198,7 @@ kit's cells in `typ` and `pd`, and the same RTL in ngspice's d_cosim in `drift` 
 | preamp | One preamp loaded by a latch in reset, its offset stored first | Gain, bandwidth, input capacitance, noise at a decision and of the stored sample, settling 450 ns after a full step, the pair's Vsd at input CM 0 and 0.3 V |
 | latch | One latch with inputs alternating -10 uV and +10 uV at VB + 30 mV | Decision time for 10 uV, the sign of four decisions, reset current, energy |
 | cdac | The cdac alone with ideal control levels and references through 50 Ohm | alpha, C_side and the top plate's parasitic, transfer error, trial settling, switch injection, break-before-make, the lowest top plate when SMP_B rises |
-| noise | The cdac, the preamp and a linearised copy of the latch's input stage (DR-11), .noise at 85 C | The input-referred estimate sqrt(2kT C_tot / C_side^2 + comparator / alpha^2) with every part, and the reference buffers' part beside it, unjudged (FR-9) |
+| noise | The cdac, the preamp and a linearised copy of the latch's input stage (DR-11), and the reference chain as at the top level loading a cdac at the +4 A code into a preamp, .noise at 85 C | The input-referred estimate sqrt(2kT C_tot / C_side^2 + comparator / alpha^2) with every part; VREF's noise through the preamp's pole, and the noise at +4 A with it (WR-2) |
 | ptat_core_alone | The core fed by exact PTAT currents (signoff/ptat_core.toml) | VREF at 27 C and its residue against the shunt's law |
 | model (command) | bench/model_ref.sp (the analog macro with its logic pins static, -40, 27, 85 C), bench/model_dac.sp (cdac, AC into held top plates), the noise deck at the corner, the drift deck cut to -4 and +4 A, then the model in Verilator | The parameters the model takes (VREF, the buffers' offsets and the shunt at each temperature, each bit's capacitance, alpha, three noise sources, the offset), the model's gain drift and the transistors', their agreement, the gain error for 1 C between shunt and core, SNDR, SFDR, ENOB, INL, DNL and missing codes |
 

@@ -404,3 +404,22 @@ rows conversion_typ, conversion_corners and bias_startup, which read the same fi
    same deck ran. It ran with ngspice's default options, or with 1 kOhm and 1 pF at PD. PD now comes
    through 1 kOhm and 1 pF in that deck, as CLK does.
 
+
+## The reference chain's noise bench (2026-12-21)
+
+1. The noise bench's reference chain (ls_up, ptat_bias, ptat_core and both buffers, as at the top
+   level) had no operating point for `.noise`. From zero the self-biased loop's operating point
+   stopped on 'The temperature limiting function received NaN' (npn13G2 self-heating), and gmin or
+   source stepping landed on the dead state (VP 0.29 V, IB_PRE 30 pA). The bench now starts every part
+   from zero in a transient, as the other benches do, and writes the settled nodes into nodesets
+   (alterparam, then reset) before any other analysis.
+2. The cdac needs gmin stepping from zero, and the chain does not survive it: with the DACs of parts
+   A and B beside the chain, every operating point fell back to a transient one from zero, the chain
+   came up dead, and its IB_PRE of 0.1 nA biased the other preamps (preamp gain 1.6e-7). Fixed by
+   nodesets on the DACs' nodes too, Newton's iteration limit at 2000, and no `alter` between analyses:
+   the sampling-instant states of B and C are copies (B0, C0), so every analysis has the same
+   operating point.
+3. The nodesets of the npn13G2 thermal nodes inside the drawn ptat_core (xfcore.x2.t) were renamed by
+   signoff, which maps a probe below a drawn cell to the extracted net names (x2/t to x2_t), and
+   ngspice refused the line. The bench places the core one subcircuit down (ptat_core_in_bench), where
+   the names stay as written.
