@@ -20,9 +20,7 @@ proc param {name value source} {
 }
 
 # Write the typical header without the mismatch sections
-# Only the DAC's capacitances change between samples. VREF and the noise are the model bench's
-# typical parameters: noise.sp reads the latch's integration time from one decision on 10 uV, which
-# a sample's latch offset can turn round, and then its measure fails.
+# Only the DAC's capacitances change between samples: VREF comes from the typical models.
 set f [open $env(SIGNOFF_HEADER)]; set header [read $f]; close $f
 set nominal [regsub -all -line {^(\.lib\s+\S+\s+\S+)_mismatch\s*$} $header {\1}]
 set f [open typical.spice w]; puts -nonewline $f $nominal; close $f
@@ -57,16 +55,11 @@ set ref [record::rows [record::read model_ref.rec] ref 6]
 if {[llength $ref] != 1 || [lindex $ref 0 0] != 27} { deck::fail "model_ref.rec has no single row at 27 C" }
 set vref [lindex $ref 0 1]
 
-# Run the noise estimate, typical
-deck::compose bench/noise.sp noise.sp
-set nf [deck::figures [deck::spice noise]]
-foreach n {alpha ktc_uv stored_uv preamp_uv latch_over_gain_uv refbuf_fs_uv temp_c} {
-    set N($n) [deck::need $nf $n noise.sp]
-}
-set ctot [expr {$cside / $N(alpha)}]
-set sig_ktc [expr {hypot($N(ktc_uv), $N(stored_uv) / $N(alpha)) * 1e-6}]
-set sig_cmp [expr {hypot($N(preamp_uv), $N(latch_over_gain_uv)) / $N(alpha) * 1e-6}]
-set sig_ref [expr {$N(refbuf_fs_uv) * 1e-6}]
+# Leave the noise out
+# The ramp reads the capacitor mismatch alone, so every noise source is 0 (the inl row reads the ramp
+# with noise at the corner). Without noise a decision is the sign of the top plates' difference,
+# which C_tot only scales, so C_tot is given as C_side and no code depends on it.
+set ctot $cside
 
 # Print what the model takes
 # Bit 9's error is its capacitance less half of C_side, in LSB of C_side / 1024: the samples must
@@ -79,14 +72,10 @@ foreach k {0 1 2 3 4 5 6 7 8 9} c $cbit {
 param p_c_side_pf [expr {$cside * 1e12}] "model_dac.sp at the sample, every bottom plate of a side"
 record::figure bit9_error_lsb [expr {([lindex $cbit 9] - $cside / 2.0) / ($cside / 1024.0)}]
 param p_vref_27_mv [expr {$vref * 1e3}] "model_ref.sp, typical, VREFP - VREFN at 27 C"
-param p_alpha [expr {$cside / $ctot}] "noise.sp, typical, C_side / C_tot with the preamp's input"
-param p_sig_ktc_uv [expr {$sig_ktc * 1e6}] "noise.sp, typical, at $N(temp_c) C, kT/C and the stored sample"
-param p_sig_cmp_uv [expr {$sig_cmp * 1e6}] "noise.sp, typical, at $N(temp_c) C, preamp and latch"
-param p_sig_ref_uv [expr {$sig_ref * 1e6}] "noise.sp, typical, at $N(temp_c) C, the buffers on C_dec at full scale"
-lappend plus +vref1=$vref +c_side=$cside +c_tot=$ctot +sig_ktc=$sig_ktc +sig_cmp=$sig_cmp +sig_ref=$sig_ref
+lappend plus +vref1=$vref +c_side=$cside +c_tot=$ctot +sig_ktc=0 +sig_cmp=0 +sig_ref=0
 
 # Build and run the model's ramp
-# 64 conversions a code with noise on, from the model bench's seed. No offset is given: the INL is
+# 64 conversions a code with the noise off. No offset is given: the INL is
 # read against the end points, and the offset comes from the drift deck, which this bench leaves out.
 puts "model_mismatch: building model/model_tb.sv (Verilator)"
 set vl {verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-BLKSEQ -Wno-PROCASSINIT --top-module model_tb}

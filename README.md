@@ -207,7 +207,7 @@ kit's cells in `typ` and `pd`, and the same RTL in ngspice's d_cosim in `drift` 
 | noise | The cdac, the preamp and a linearised copy of the latch's input stage (DR-11), and the reference chain as at the top level loading a cdac at the +4 A code into a preamp, .noise at 85 C | The input-referred estimate sqrt(2kT C_tot / C_side^2 + comparator / alpha^2) with every part; VREF's noise through the preamp's pole, and the noise at +4 A with it (WR-2) |
 | ptat_core_alone | The core fed by exact PTAT currents (signoff/ptat_core.toml) | VREF at 27 C and its residue against the shunt's law |
 | model (command) | bench/model_ref.sp (the analog macro with its logic pins static, -40, 27, 85 C), bench/model_dac.sp (cdac, AC into held top plates), the noise deck at the corner, the drift deck cut to -4 and +4 A, then the model in Verilator | The parameters the model takes (VREF, the buffers' offsets and the shunt at each temperature, each bit's capacitance, alpha, three noise sources, the offset), the model's gain drift and the transistors', their agreement, the gain error for 1 C between shunt and core, SNDR, SFDR, ENOB, INL, DNL and missing codes |
-| model_mismatch (command) | bench/model_dac.sp at each mismatch sample, bench/model_ref.sp at 27 C and the noise deck at typical, then the model's ramp | INL, DNL and missing codes at each sample, each bit's capacitance and bit 9's error |
+| model_mismatch (command) | bench/model_dac.sp at each mismatch sample and bench/model_ref.sp at 27 C at typical, then the model's ramp with its noise off | INL, DNL and missing codes at each sample, each bit's capacitance and bit 9's error |
 
 ## Changes to the plan, and why
 
@@ -376,18 +376,16 @@ noise.
 
 The bench `model_mismatch` (model/mismatch.tcl) runs the model over the DAC's capacitor mismatch. At
 each of the 10 fixed-seed mismatch samples at typical it runs bench/model_dac.sp with the sample's
-models for each bit's capacitance and C_side, then bench/model_ref.sp cut to 27 C and bench/noise.sp
-with the typical models for VREF and the noise, so that only the DAC changes between samples. The
-model then runs its ramp alone (64 conversions a code, noise on, seed 1), and bench/measure/inl.tcl
-gives INL, DNL and missing codes. The bench also prints bit 9's error against half of C_side, which
-shows that the samples differ. The drift deck is not run, so the model takes no offset, which the
-end-point INL does not see. The kit gives cap_cmim a mismatch of 1%/sqrt(area in um2), and each bit is
-one cap_cmim with its units' summed area, so each bit has one draw with the spread of its units' sum.
-A binary DAC depends on the bits' totals alone, so you get the unit array's INL and DNL under random
-mismatch, without gradients across the array. The rows `model_mismatch_inl` (+-1 LSB) and
-`model_mismatch_missing` (none) must hold at every sample. A sample takes about 3 CPU-minutes, most of it
-in noise.sp (`signoff sim signoff/mocshuntsar.toml model_mismatch --corner typ -j 1`, 2026-12-21: 31
-CPU-minutes for the ten).
+models for each bit's capacitance and C_side, then bench/model_ref.sp cut to 27 C with the typical
+models for VREF, so that only the DAC changes between samples. The model then runs its ramp alone (64
+conversions a code) with its noise off, so the figures are those of the capacitors alone, and
+bench/measure/inl.tcl gives INL, DNL and missing codes. The bench also prints bit 9's error against
+half of C_side, which shows that the samples differ. The drift deck is not run, so the model takes no
+offset, which the end-point INL does not see. The kit gives cap_cmim a mismatch of 1%/sqrt(area in
+um2), and each bit is one cap_cmim with its units' summed area, so each bit has one draw with the
+spread of its units' sum. A binary DAC depends on the bits' totals alone, so you get the unit array's
+INL and DNL under random mismatch, without gradients across the array. The rows `model_mismatch_inl`
+(+-1 LSB) and `model_mismatch_missing` (none) must hold at every sample.
 
 ## Routed logic
 

@@ -495,3 +495,11 @@ rows conversion_typ, conversion_corners and bias_startup, which read the same fi
    66 uV. Its part grows with frequency (0.14 nV/rtHz at 10 kHz, 11 nV/rtHz at 1 MHz), so it comes
    through a path that closes above the loop's band, not through the DC mirror ratio. Neither was
    kept.
+6. C_dec of 8 pF (73 x 73 um) on the current netlist, the buffers unchanged: the refbuf bench with
+   the core at IN met both of its rows (phase margin 67.8 / 69.7 / 65.5 deg, kick error -1.2 / +1.1 /
+   -0.6 uV at typ / slow / fast, the kick still 40 fC), and the typ bench converted (code 892, -1.24
+   LSB, 377.2 uW) and wake at slow held, but the reference's largest move between the ten decisions
+   of the typ conversion rose from 4.98 to 25.1 uV (row `typ_ref_move`, 5 uV): with the same gm the
+   larger C_dec recovers from the trials' kicks half as fast. Runs of 2026-12-21 on a copy of 5b2b379
+   with C_dec changed in the top level and the refbuf bench. Not kept: C_dec must grow with the
+   buffers' gm, which ties it to the noise repair above.
