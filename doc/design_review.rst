@@ -1,9 +1,10 @@
 Design review
 =============
 
-mocshuntsar's plan and circuit went through four reviews: the review of the plan (DR-1 to DR-18), a
-second review of the plan (four cases), the review of the first whole circuit (FR-1 to FR-11) and the
-review of the circuit over corners (CR-1 to CR-12). Each finding is listed here with the case that
+mocshuntsar's plan and circuit went through six reviews: the review of the plan (DR-1 to DR-18), a
+second review of the plan (four cases), the review of the first whole circuit (FR-1 to FR-11), the
+review of the circuit over corners (CR-1 to CR-12), the review of the whole specification built (WR-1
+to WR-7) and the review of the plan beyond the specification (PR-1 to PR-10). Each finding is listed here with the case that
 failed, its severity, the fix or the reason for none, and the test or run that covers it. A bench name
 is a bench of ``signoff/mocshuntsar.toml``, run by ``signoff sim signoff/mocshuntsar.toml BENCH --corner
 C`` and by the whole ``signoff run`` of ``.ci/run``. The figures themselves stand once, in the README's
@@ -259,9 +260,10 @@ Review of the first whole circuit
    * - FR-9
      - The reference buffers' noise is outside the estimate.
      - Lesser
-     - Printed beside the estimate, unjudged, as the specification's estimate excludes it.
-     - Bench ``noise`` (refbuf_fs_uv).
-     - stated
+     - Printed beside the estimate, which the specification defines without it. Since WR-2 it is
+       the reference chain's own .noise, and the noise at +4 A with it is an own row.
+     - Bench ``noise`` (ref_uv, noise_p4_uv), row ``noise_full_current``.
+     - open (see WR-2)
    * - FR-10
      - kT/C was read with the top plates at 0.5 V only.
      - Lesser
@@ -387,6 +389,95 @@ Review of the circuit over corners
      - They name the part, the specification or the review finding.
      - ``grep`` of the tree.
      - handled
+
+Review of the whole specification built
+---------------------------------------
+
+This review read the macro as a user wires it up and found three benches that measured a kinder
+circuit: power-down with the clock stopped, the reference's noise at zero input only, and the buffers
+fed from an ideal source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 7 30 22 5
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - State
+   * - WR-1
+     - With CLK running through the fixture's 1 kOhm and 1 pF, power-down draws 3.14 uA at fast,
+       85 C, against 2 uA: nothing gates the clock in reset. Stopped, the 215 routed cells leave 11% of
+       margin.
+     - Serious
+     - sar_ctrl gates the clock to every flop but the synchroniser's while reset is held (the kit's
+       sg13g2_lgcp_1). The flow builds no clock tree and buffers no port (166 routed cells), and the
+       top level's second clock buffer is a buf_1. The 30% margin aimed at (1.4 uA) is not reached
+       with the clock running: gating CLK at the pin is the next step.
+     - Bench ``pd``: the worst of CLK stopped high, stopped low and running, into ``pd_current``,
+       with own rows for each state, the clock's swing and DOUT and DRDY held low; ``logic``,
+       ``flow``.
+     - handled
+   * - WR-2
+     - The noise bench typed the buffers' part (64.8 uV at 85 C) and read the converter at zero
+       input. The reference chain's .noise gives about 68 uV on VREF after the preamp's pole, which
+       enters at +4 A scaled by 0.75: 72-76 uV against 70.
+     - Serious
+     - The noise bench now runs .noise of the chain as placed (ls_up, ptat_bias, the drawn core, both
+       buffers on C_dec, the DAC at the +4 A code, the preamp's pole) and prints the noise at +4 A.
+       The buffers' noise is not lowered yet: degenerated fold sinks and a wider tail bias unit each
+       raised it, and C_dec of 8 pF, which lowered VREF's noise by 18% in a design deck of the chain, raised the reference's error at
+       the decisions from 5 to 25 uV at the same gm (doc/failures.md).
+     - Bench ``noise``, own row ``noise_full_current`` (at most 70 uV at +4 A, 85 C, every corner);
+       the datasheet's noise against current (doc/plots/noise_current.tcl).
+     - open
+   * - WR-3
+     - The buffers' phase margin was read with an ideal source at IN: 66.9 deg against 61.5 deg with
+       the core (typ).
+     - Serious
+     - The refbuf bench drives IN from the core and IBIAS from ptat_bias, as at the top level, in
+       every case it reads. At fast the margin is then 59.0 deg, below the locked row's 60 deg, and the
+       kick at slow leaves 8.2 uV against 5 uV. ptat_bias gives the buffer 30% more current at fast
+       than the ideal bias did. Not repaired yet, because the buffers and C_dec change with WR-2.
+     - Bench ``refbuf`` (command, bench/refbuf.tcl), rows ``refbuf_stability``, ``refbuf_kick``,
+       ``refbuf_loop``, ``refbuf_op_start``.
+     - open
+   * - WR-4
+     - The model took three typed figures (the reference's noise, the preamp's bias, the latch's VB)
+       and no capacitor mismatch.
+     - Lesser
+     - The noise bench takes the preamp's bias and VB from the chain's operating point and gives the
+       model the chain's reference noise. The bench ``model_mismatch`` runs the model's ramp at each of
+       the 10 mismatch samples with each bit's capacitance from the DAC's block deck at that sample.
+     - Benches ``model``, ``model_mismatch``; own rows ``model_mismatch_inl`` and
+       ``model_mismatch_missing``.
+     - handled
+   * - WR-5
+     - A breakpoint in the offset bench steps round the self-heating stall, the VDDD-drop row waits
+       for it, and the reference's move between decisions (4.98 uV against 5) was bound by no row.
+     - Lesser
+     - The move is bound by an own row. Options were tried on two deterministic reproducers: gmin,
+       itl4, abstol, maxord and rshunt did not clear the stall, chgtol 1e-15 did, at 1.9 times the
+       offset bench's time, which CI's minutes do not allow. The breakpoint stays.
+     - Own row ``typ_ref_move``; doc/failures.md, "The self-heating stall, tried again".
+     - open
+   * - WR-6
+     - ``make model-sndr`` stopped on a fresh machine, which has no gnuplot, before it printed a figure.
+     - Lesser
+     - It prints SNDR, SFDR, ENOB, INL, DNL and missing codes first, then installs Debian's gnuplot-nox
+       where it is missing (``make gnuplot``, also before ``make plots``), then draws.
+     - ``make model-sndr`` on a fresh clone of 2e3d58e with an empty HOME on this machine before
+       gnuplot was installed (README).
+     - handled
+   * - WR-7
+     - The buffers' start-up stalls near 0.46 V for about 1 us, then overshoots; the kicks settle in
+       about 300 ns.
+     - Lesser
+     - None needed for the rows. To be looked at when the buffers and C_dec change (WR-2).
+     - Benches ``typ`` (row ``typ_ref_move``) and ``wake``.
+     - stated
 
 Review of the plan beyond the specification
 -------------------------------------------
