@@ -243,8 +243,12 @@ kit's cells in `typ` and `pd`, and the same RTL in ngspice's d_cosim in `drift` 
   from VDDA; with VDDD at 0 the macro now draws at most 1.5 nA from VDDA (fast, 85 C).
 - **ref_buf has its feedback input as a port, FB**, tied to OUT at the top level (CR-2). The refbuf
   bench breaks the loop there by double injection, on C_dec alone and with the cdac at code 512. The
-  margin is 66-67 deg on C_dec alone, the worse load, with the compensation unchanged; the input
-  pair's gate on OUT puts the unity-gain frequency near 2.2 MHz, not the 5.4 MHz of the hand estimate.
+  input pair's gate on OUT puts the unity-gain frequency near 2.2 MHz, not the 5.4 MHz of the hand
+  estimate. With an ideal source at IN the margin was 66-67 deg on C_dec alone, the worse load. Since
+  the bench drives IN from the core and IBIAS from ptat_bias, as at the top level (WR-3), it is 59 deg
+  at fast, below the locked row's 60 deg, because the core's source impedance adds a pole and
+  ptat_bias gives the buffer 30% more current at fast than the ideal bias did. That row is open on
+  signoff/pending until the buffers change with the noise repair.
 - **DOUT is cleared in reset** (CR-4). Held through PD, it read as unknown in a four-state simulation
   from power-up until the first conversion. DRDY marks the first real code.
 - **The preamplifier stores its offset** (FR-2): while SMP_T = 1 both inputs sit at VSS, and its
