@@ -167,7 +167,7 @@ gnuplot:
 # ---- datasheet plots: doc/img/*.png from a signoff run's spec folder (the model's two pictures come
 # from `make model-sndr`) ----
 SPEC_DIR  ?= build/signoff/mocshuntsar/spec
-PLOTS     := code_vs_current gain_drift offset noise wake
+PLOTS     := code_vs_current gain_drift offset noise noise_current wake
 .PHONY: plots gnuplot
 plots: gnuplot
 	@for plot in $(PLOTS); do tclsh doc/plots/$$plot.tcl $(SPEC_DIR) || exit 1; done
