@@ -318,30 +318,34 @@ kit's cells in `typ` and `pd`, and the same RTL in ngspice's d_cosim in `drift` 
   892, as before. The leakage of the stopped logic, 1.28-1.29 uA at fast, 85 C, is what is left, and
   by the kit's slow Liberty (cell_leakage_power) the 34 reset flops carry half of it.
 
-## Noise budget at fast, 85 C (FR-2)
+## Noise budget at fast, 85 C (FR-2, WR-2)
 
-From `signoff sim signoff/mocshuntsar.toml noise --corner fast --samples 0` on the front end with the
-200/0.75 um pair (2026-12-20), the estimate the specification asks for: kT/C of the DAC plus the
-preamplifier's and the latch's .noise, referred to the DAC input with alpha_diff. The plan's target is
-55 uV (the stretch SNDR needs about that), the row's limit 70 uV.
+From the noise bench at fast in the whole CI run of RUNCOMMIT (below): the estimate the specification
+asks for is kT/C of the DAC plus the preamplifier's and the latch's .noise, referred to the DAC input
+with alpha_diff. The preamp's bias (7.74 uA) and the latch's input level VB (0.446 V) are read from the
+reference chain's operating point in the same deck, not typed. Each decision also compares the held
+input with the fraction |code - 512|/512 of VREF, so the reference's noise adds in proportion to the
+current. The bench takes it from .noise of the chain as placed (ls_up, ptat_bias, the drawn core with
+0.2 pF on VP and VN, both buffers on 4 pF, the DAC at the +4 A code, the preamp's input pole) and
+prints the noise at +4 A, which the own row `noise_full_current` holds to the specification's 70 uV.
 
-| Part | at the comparator input | at the DAC input (/ alpha 0.945) |
+| Part | at the comparator input | at the DAC input (/ alpha 0.946) |
 |---|---|---|
-| kT/C, C_side 6.32 pF, Cp 0.37-0.41 pF, larger of top plates at 0 V and at 0.5 V (FR-10) | | 40.8 uV |
-| preamp at a decision (gain 6.65) | 29.1 uV | 30.8 uV |
-| preamp's stored sample (storage kT/C and the preamp's noise in the storage loop's band) | 12.3 uV | 13.0 uV |
-| latch over the preamp's gain (65.5 uV / 6.65; integration 16 ns) | 9.8 uV | 10.4 uV |
-| comparator in all | 33.1 uV | 35.0 uV |
-| **estimate** | | **53.8 uV** |
-| reference buffers at full scale (FR-9, not part of the specification's estimate) | | 64.8 uV (with it: 84.2 uV) |
+| kT/C, C_side 6.32 pF, Cp 0.36-0.41 pF, larger of top plates at 0 V and at 0.5 V (FR-10) | | 40.8 uV |
+| preamp at a decision (gain 7.97) | 26.5 uV | 28.0 uV |
+| preamp's stored sample (storage kT/C and the preamp's noise in the storage loop's band) | 11.2 uV | 11.8 uV |
+| latch over the preamp's gain (63.4 uV / 7.97; integration 18 ns) | 8.0 uV | 8.4 uV |
+| comparator in all | 29.8 uV | 31.6 uV |
+| **estimate at zero input (row `noise`)** | | **51.6 uV** |
+| reference, VREFP - VREFN through the preamp's pole (98.2 uV before it) | | 68.3 uV at full scale |
+| reference at +4 A (code 897.9, k = 0.754) | | 51.5 uV |
+| **estimate at +4 A (row `noise_full_current`, 70 uV)** | | **72.9 uV, missed** |
 
-At typ 49.7 uV (alpha 0.958), at slow 46.5 uV (alpha 0.968), same bench and day; at the six crossings
-46.2-54.1 uV (doc/crossed-corners.md). With the 400/0.5 um pair the estimate was 50.3 / 46.5 / 43.5 uV
-at fast / typ / slow: the smaller pair has less gain (6.65 against 8.08 at fast), which the preamp's
-and the latch's parts pay. The bench's operating point (AZ = 0) leaves the storage nodes at their
-leakage balance, 0.02 V, where the converter holds them near VB (0.27-0.42 V); the preamp's noise is
-taken at its own internal nodes, so this moves the estimate little, but the bench does not yet hold
-them at VB (not re-run).
+At typ the same bench gives 49.2 uV at zero input and 69.8 uV at +4 A, at slow 47.3 and 67.1 uV. The
+estimate at zero input fell from 53.8 to 51.6 uV at fast when the preamp's bias and VB came from the
+chain (7.74 uA and 0.446 V, where the typed PTAT sources gave 5.97 uA and 0.377 V at 85 C). The reference's part is each
+buffer's own noise, about 3 kT/C on C_dec, peaked by the core's source impedance near 1-3 MHz: its
+repair is open (signoff/pending, noise_full_current).
 
 ## The model
 
