@@ -123,10 +123,10 @@ signoff/mocshuntsar.toml BENCH --corner C`):
 | cdac: C_side | 6.99 pF | 7.65 pF | 6.32 pF | cdac |
 | cdac: trial error 450 ns after 512 -> 768 (<= 5 uV) | 0.003 uV | 0.000 uV | 0.009 uV | cdac |
 | cdac: lowest top plate when SMP_B rises, no preamp load (>= -0.3 V, FR-8) | -0.0023 V | -0.0019 V | -0.0027 V | cdac |
-| ref_buf: loop gain at 10 Hz (C_dec alone), gm, current | 99.8 dB, 135 uS, 18.4 uA | 101.2 dB, 135 uS, 14.2 uA | 98.3 dB, 134 uS, 22.0 uA | refbuf |
-| ref_buf, loop at FB on C_dec alone: ugf, phase margin, gain margin | 2.24 MHz, 66.7 deg, 15.8 dB | 2.19 MHz, 67.2 deg, 15.9 dB | 2.28 MHz, 66.2 deg, 15.5 dB | refbuf |
-| ref_buf, loop at FB with the cdac at code 512 | 1.68 MHz, 75.4 deg, 18.2 dB | 1.62 MHz, 76.4 deg, 18.5 dB | 1.74 MHz, 74.3 deg, 17.8 dB | refbuf |
-| ref_buf: error 450 ns after a 10 mV kick on 4 pF (+-5 uV) | -1.2 uV | -1.3 uV | -1.3 uV | refbuf |
+| ref_buf, the core at IN: loop gain at 10 Hz (C_dec alone), gm, current | 99.6 dB, 136 uS, 18.5 uA | 100.2 dB, 109 uS, 11.2 uA | 95.9 dB, 168 uS, 28.6 uA | refbuf |
+| ref_buf, the core at IN, loop at FB on C_dec alone (VP / VN): ugf, phase margin, gain margin | 2.24 MHz, 61.3 / 61.1 deg, 14.2 dB | 1.78 MHz, 62.9 / 62.9 deg, 15.0 dB | 2.78 MHz, 59.4 / 59.0 deg, 13.3 dB | refbuf |
+| ref_buf, the core at IN, loop at FB with the cdac at code 512 (VREFP / VREFN) | 1.67 MHz, 70.8 / 70.5 deg, 16.5 dB | 1.30 MHz, 72.6 / 72.6 deg, 17.4 dB | 2.12 MHz, 68.5 / 68.1 deg, 15.4 dB | refbuf |
+| ref_buf, the core at IN: loop current, error 450 ns after a 40 fC kick on 4 pF (+-5 uV) | 2.52 uA, -3.7 uV | 1.52 uA, 8.2 uV | 3.88 uA, -0.1 uV | refbuf |
 | preamp: gain to the storage nodes, VB (latch CM), tau | 7.16, 0.316 V, 37.5 ns | 7.53, 0.268 V, 44.7 ns | 6.65, 0.344 V, 30.9 ns | preamp |
 | preamp: error 450 ns after a full step, the offset stored first (+-5 uV) | 0.51 uV | 3.21 uV | 0.04 uV | preamp |
 | preamp: the same at 85 C, own row `preamp_settle_hot` (+-5 uV) | 0.60 uV | 4.49 uV | 0.04 uV | preamp |
