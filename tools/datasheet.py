@@ -131,13 +131,17 @@ def run_text(spec, entries, spec_dir):
     return f"`{bench}` {', '.join(parts)}"
 
 
+# Benches whose figures come from the real-number model
+MODEL_BENCHES = {"model", "model_mismatch"}
+
+
 # Benches whose deck holds ptat_core, which every run simulates from its layout extraction
 CORE_BENCHES = {"typ", "drift", "offset", "wake", "pd", "pd_vddd", "collector", "core"}
 
 
 def table_row(spec, entries, parameter, conditions, spec_dir):
     unit = spec.get("unit", "")
-    model = spec["figure"].startswith("model.")
+    model = spec["figure"].split(".")[0] in MODEL_BENCHES
     if not entries:
         source = "model" if model else "–"
         return [parameter, conditions, "", NOT_RUN, "", limit_text(spec), unit_text(unit), source, "–"], True

@@ -54,42 +54,47 @@ specification not built yet.
 ## Results
 
 Every figure in this section is from the whole `signoff run` of `.ci/run` on a clean clone of this
-project (commit a0cc780) on 2026-12-21, on this project's 8-core machine with nothing else running
-(82 minutes wall, about 510 CPU-minutes; .ci/run printed 522, because it counted each fault's signoff run as well as the reruns inside it, 11.6 minutes twice, which it no longer does), unless a row names another run. Every block is
-transistors from its xschem schematic except **ptat_core, which is its Magic extraction** (C only;
-signoff labels rows "on the schematic", since the other blocks are schematics). "Row" is the locked
-row or the project's own, and met or missed is against its limit. Corners: typ (tt, 1.2/3.3 V, 27 C),
-slow (ss, 1.08/3.0 V, -40 C, wcs passives and HBT), fast (ff, 1.32/3.6 V, 85 C, bcs). The samples
-are the 10 fixed-seed mismatch samples at typ; each change of the netlist draws them anew. The verdict
-of that run is **SIGNOFF PASS**: every row met (spec 53 of 53 items), and the three planted faults caught. What stays open is on signoff/pending: the VDDD drop while converting (pd-vddd-drop) and the CPU time (ci-time).
+project (commit d99b2cd) on 2026-12-21, on this project's 8-core machine (@WALL@ minutes wall, about
+@CPU@ CPU-minutes; for its first 10 minutes one model bench of another tree ran beside it), unless a
+row names another run. Every block is transistors from its xschem schematic except **ptat_core, which
+is its Magic extraction** (C only; signoff labels rows "on the schematic", since the other blocks are
+schematics). "Row" is the locked row or the project's own, and met or missed is against its limit.
+Corners: typ (tt, 1.2/3.3 V, 27 C), slow (ss, 1.08/3.0 V, -40 C, wcs passives and HBT), fast (ff,
+1.32/3.6 V, 85 C, bcs). The samples are the 10 fixed-seed mismatch samples at typ; each change of the
+netlist draws them anew. The verdict of that run is **SIGNOFF OPEN** (spec 61 of 64 items passed; the three that failed, refbuf_stability, refbuf_kick and noise_full_current, are on signoff/pending with their attempts). @FAULTS@
 
 | Row (limit) | Figure | typ | slow | fast | 10 samples |
 |---|---|---|---|---|---|
-| Active power (<= 450 uW, typ) | typ.power_uw | 377.6 uW (VDDA 113.1 uA, VDDD 3.60 uA) | 208.9 uW, not judged (CR-11: `signoff sim ... typ --corner slow`, commit 38fa05b, Yosys cells) | 634.1 uW, not judged (VDDA 174.3 uA at 3.6 V, 85 C; the same at fast) | |
+| Active power (<= 450 uW, typ) | typ.power_uw | 377.2 uW (VDDA 113.1 uA, VDDD 3.19 uA) | 208.9 uW, not judged (CR-11: `signoff sim ... typ --corner slow`, commit 38fa05b, Yosys cells) | 634.1 uW, not judged (VDDA 174.3 uA at 3.6 V, 85 C; the same at fast) | |
 | Conversion at typical, logic as cells (+-2 LSB) | typ.code_error_lsb | -1.20 LSB (code 892, ideal 893.20 from VREF 53.73 mV) | | | |
+| Reference's largest move between the ten decisions, own row (<= 5 uV) | typ.ref_err_decision_uv | 4.98 uV | | | |
 | Conversion at every corner: spread of reading - code (<= 1.5 LSB) | drift.decision_spread_lsb | 0.78 LSB | 1.06 | 1.26 | |
 | Gain drift after the 27 C correction (+-1.5%) | drift.gain_drift_pct | 0.144% | 0.171% | 0.112% | 0.11-0.35% in all ten |
 | Gain drift from the codes alone, own row (1.5%) | drift.gain_drift_codes_pct | 0.000% | 0.265% | 0.260% | |
 | +4 A code at 27 C, own rows (<= 1002: 2 mV of offset below 1023) | drift.code_p4_27 | 892 | 889 | 897 | 867-924 in all ten |
 | Offset before trim (<= 2 mV) | offset.offset_uv | 10 uV | 10 uV | 10 uV | 30-430 uV in all ten |
 | Offset after the 27 C zero reading, in codes (<= 400 uV) | offset.offset_shift_uv | 22.9 uV | 22.9 uV | 18.4 uV | 14-186 uV in all ten |
-| Input-referred noise at 85 C (<= 70 uV, estimate) | noise.noise_uv | 49.7 uV | 46.5 uV | 53.8 uV | |
+| Input-referred noise at 85 C (<= 70 uV, estimate) | noise.noise_uv | 49.2 uV | 47.3 uV | 51.6 uV | |
+| Noise at +4 A, 85 C, with the reference chain's .noise, own row (<= 70 uV, estimate) | noise.noise_p4_uv | 69.8 uV | 67.1 uV | 72.9 uV **missed** | |
 | Wake-up from PD release, both supply orders (<= 25 us) | wake.wake_us | 18.99 us | 18.99 us | 18.99 us | |
-| Power-down current, fast 85 C (<= 2 uA) | pd.pd_current_ua | | | 1.78 uA | |
+| Power-down current, fast 85 C, worst clock state (<= 2 uA) | pd.pd_current_ua | | | 1.497 uA | |
+| ... CLK stopped high / stopped low / running at 1 MHz, own rows (<= 2 uA) | pd.pd_current_high_ua, _low_ua, _run_ua | | | 1.362 / 1.367 / 1.497 uA | |
 | Power-down with VDDD at 0, VDDA ramped, worst of -40/27/85 C, own row (<= 2 uA) | pd_vddd.vddd0_ua | 0.00044 uA | 0.00024 uA | 0.0015 uA | |
 | Every collector below 1.5 V at VDDA 3.6 V | collector.vc_max_v | 0.876 V | 1.012 V | 0.739 V | |
 | VDDD lost while converting: ls_up reads power-down, own rows (PD_HV >= 0.9 VDDA; loop <= 0.05 uA) | collector.vddd_drop_pd_frac, vddd_drop_loop_ua | 1.00, 1.6e-05 uA | 1.00, 1.6e-05 uA | 1.00, 7.3e-06 uA | |
-| Reference buffer's phase margin, loop broken at FB, worse load (>= 60 deg) | refbuf.pm_deg | 66.7 deg | 67.2 deg | 66.2 deg | |
+| Reference buffer's phase margin, loop broken at FB, the core at IN, worse load (>= 60 deg) | refbuf.pm_deg | 61.1 deg | 62.9 deg | 59.0 deg **missed** | |
+| Reference buffer's error 450 ns after a 40 fC kick, the core at IN, own row (+-5 uV) | refbuf.kick_err_uv | -3.7 uV | 8.2 uV **missed** | -0.1 uV | |
 | Bias start-up: loop current at 27 C after the ramp (>= 1 uA) | core.loop_ua | 2.52 uA | 2.14 uA | 3.05 uA | |
 | Logic's self-checking bench and reset test (0 failures, 0 unknown outputs) | logic.failures, logic.reset_unknowns | 0, 0 | | | |
 | Model gain drift less the transistors' (<= 0.3 pp) | model.drift_agreement_pp | 0.027 pp | 0.014 pp | 0.085 pp | |
 | ... the model's gain drift and the transistors' at -40 / 85 C (drift deck cut to -4 and +4 A) | model.model_gain_*_pct, transistor_gain_*_pct | -0.022 / +0.016%; -0.027 / -0.011% | +0.001 / +0.002%; -0.012 / +0.008% | -0.038 / +0.025%; -0.027 / -0.060% | |
-| SNDR, -1 dBFS tone of 8192 conversions at 27 C (>= 54 dB, stretch) | model.sndr_db | 54.37 dB (SFDR 81.1 dB, ENOB 8.90) | | | |
-| INL from a ramp of 64 conversions a code (+-1 LSB, stretch) | model.inl_lsb | 0.30 LSB (DNL 0.34 LSB) | | | |
+| SNDR, -1 dBFS tone of 8192 conversions at 27 C (>= 54 dB, stretch) | model.sndr_db | 54.33 dB (SFDR 81.2 dB, ENOB 8.90) | | | |
+| INL from a ramp of 64 conversions a code (+-1 LSB, stretch) | model.inl_lsb | 0.30 LSB (DNL 0.33 LSB) | | | |
 | No missing code, own row | model.missing_codes | 0 | | | |
+| INL over the DAC's capacitor mismatch, noise off, own rows (+-1 LSB, no missing code) | model_mismatch.inl_lsb, missing_codes | | | | 0.04-0.17 LSB, missing codes 0-0 (DNL 0.06-0.30 LSB) |
 | Routed logic: routing DRC, antenna and unrouted nets (0) | flow.violations | 0 | | | |
-| Routed logic: worst setup or hold slack at the slow and fast Liberty, 5% derate (>= 0) | flow.worst_slack_ns | 0.118 ns (setup 48.7 / 49.5 ns, hold 0.281 / 0.118 ns at slow / fast) | | | |
-| Routed: LATCH gate margin (FR-11) and SMP_B after SMP_T (second review, case 2), own rows (>= 0) | flow.latch_gate_margin_ns, smp_order_margin_ns | 0.185 ns, 499.8 ns | | | |
+| Routed logic: worst setup or hold slack at the slow and fast Liberty, 5% derate (>= 0) | flow.worst_slack_ns | 0.121 ns (setup 48.5 / 49.4 ns, hold 0.289 / 0.121 ns at slow / fast) | | | |
+| Routed: LATCH gate margin (FR-11) and SMP_B after SMP_T (second review, case 2), own rows (>= 0) | flow.latch_gate_margin_ns, smp_order_margin_ns | 0.320 ns, 499.8 ns | | | |
 
 The offset figures at the corners are bounds set by the search, not measurements (CR-7): the search
 ends in a bracket of 20 uV, so an offset of 10 uV means that the threshold lies within 10 uV of zero,
@@ -97,19 +102,19 @@ and a shift of 22.9 uV is that bracket carried through the shift's formula at -4
 offsets lie well above the bracket.
 
 More from the same run: alpha_diff 0.958 / 0.967 / 0.946 and VREF
-53.09 / 53.37 / 52.61 mV in the drift runs at 27 C (typ / slow / fast); the reference's
-largest move between the ten decisions of the typ conversion 4.98 uV (DR-10's budget is 5 uV); wake:
-VREF within 0.5 LSB of its settled value 2.49 / 3.68 / 1.81 us after the release, and its error
-at the first MSB decision 0.0004 LSB at slow. The planted faults `dead_startup` (fails `bias_startup`),
-`dout_lsb_polarity` (fails `logic_bench`) and `cdac_bit7_size` (fails `model_missing_codes`) were all caught,
-and signoff/ptat_core.toml, with its fault `emitter_off_en` caught by LVS, read SIGNOFF PASS. No run stopped.
+53.09 / 53.37 / 52.61 mV in the drift runs at 27 C (typ / slow / fast); wake: VREF within
+0.5 LSB of its settled value 2.49 / 3.68 / 1.81 us after the release; pd at fast: VDDA
+NA uA of the worst state, the logic 1420 nA of it, CLK's swing at the pin 1.32 V; the noise
+bench's reference at 85 C, VREFP - VREFN through the preamp's pole, 66.4 / 64.6 / 68.3 uV, and
+the +4 A code there 893.3 / 890.0 / 897.9. @FAULTLINE@
 
 The model's parameters at typ, from the same run (printed by the bench `model` with the run of each):
-VREF 41.675 / 53.724 / 64.153 mV at -40 / 27 / 85 C, the buffers' offsets
--0.35 / -0.66 / -2.14 uV (P less N), C_side 6.983 pF, alpha 0.9571, sampled noise 37.0 uV,
-comparator noise 26.7 uV, the buffers' noise at full scale 59.3 uV, offset -0.022 LSB; the gain
+VREF 41.675 / 53.724 / 64.153 mV at -40 / 27 / 85 C, C_side 6.983 pF,
+alpha 0.9572, sampled noise 37.0 uV, comparator noise 26.6 uV, the reference chain's
+noise on VREF 61.5 uV (.noise of the chain at 27 C; it was the typed 59.3 uV), offset -0.022 LSB; the gain
 error for the shunt 1 C warmer than the core 0.335% (CR-8). `make model-sndr` (long records, typ,
-2026-12-21, commit 13dd83c): SNDR 54.38 dB, SFDR 89.1 dB, ENOB 8.91, INL 0.25 LSB, DNL 0.14 LSB.
+2026-12-21, commit 13dd83c, with the typed reference noise): SNDR 54.38 dB, SFDR 89.1 dB, ENOB 8.91,
+INL 0.25 LSB, DNL 0.14 LSB; it has not been run with the chain's reference noise.
 
 Blocks (own rows and the plan's budgets), from the same run (the same figures as `signoff sim
 signoff/mocshuntsar.toml BENCH --corner C`):

@@ -62,7 +62,7 @@ the shunt and the core at one temperature, and it does not include this error.
 
 ## Electrical characteristics
 
-Every figure below is from the whole CI run of commit a0cc780 on 2026-12-21 (`bash .ci/run` on a clean clone: `signoff run signoff/mocshuntsar.toml`, SIGNOFF PASS). Min and Max are the least and greatest over the corners or the
+Every figure below is from the whole CI run of commit d99b2cd (2026-12-21). Min and Max are the least and greatest over the corners or the
 mismatch samples named in the conditions, and Typ is the typical corner. A figure from one corner
 other than typ stands in the column of its limit. The corners are typ (tt,
 1.2 V and 3.3 V, 27 °C), slow (ss, 1.08 V and 3.0 V, −40 °C, worst-case passives and npn13G2) and
@@ -75,22 +75,27 @@ fixed-seed samples at the typical corner. Gain drift and offset are magnitudes, 
 | Gain drift after the 27 °C gain correction | corners, −40 to 85 °C | 0.112 | 0.144 | 0.171 | ≤ 1.5 | % | schematic, core extracted | `drift` typ, slow, fast |
 | Gain drift after the 27 °C gain correction | mismatch samples, −40 to 85 °C | 0.111 |  | 0.348 | ≤ 1.5 | % | schematic, core extracted | `drift` samples 1–10 |
 | Gain drift after the 27 °C gain correction, from the codes alone | corners, −40 to 85 °C | 0 | 0 | 0.265 | ≤ 1.5 | % | schematic, core extracted | `drift` typ, slow, fast |
-| Input-referred noise, estimate | corners at 85 °C | 46.5 | 49.7 | 53.8 | ≤ 70 | µV | schematic | `noise` typ, slow, fast |
+| Input-referred noise, estimate | corners at 85 °C | 47.3 | 49.2 | 51.6 | ≤ 70 | µV | schematic | `noise` typ, slow, fast |
+| Input-referred noise at +4 A with the reference's noise, estimate | corners at 85 °C | 67.1 | 69.8 | 72.9 | ≤ 70 | µV | schematic | `noise` typ, slow, fast |
 | Offset before trim | corners | 10.0 | 10.0 | 10.0 | ≤ 2000 | µV | schematic, core extracted | `offset` typ, slow, fast |
 | Offset before trim | mismatch samples | 30.0 |  | 430 | ≤ 2000 | µV | schematic, core extracted | `offset` samples 1–10 |
 | Offset after the 27 °C zero-current reading | corners | 18.4 | 22.9 | 22.9 | ≤ 400 | µV | schematic, core extracted | `offset` typ, slow, fast |
 | Offset after the 27 °C zero-current reading | mismatch samples | 14.4 |  | 186 | ≤ 400 | µV | schematic, core extracted | `offset` samples 1–10 |
 | Code at +4 A less 512 + 512 (INP − INN)/VREF | typ corner |  | −1.20 |  | −2 to 2 (typ) | LSB | schematic, core extracted | `typ` typ |
 | Wake-up, PD release to the first code within 2 LSB of its settled value | corners, both supply orders | 19.0 | 19.0 | 19.0 | ≤ 25 | µs | schematic, core extracted | `wake` typ, slow, fast |
-| Active power, both supplies, converting | typ corner |  | 378 |  | ≤ 450 (typ) | µW | schematic, core extracted | `typ` typ |
+| Active power, both supplies, converting | typ corner |  | 377 |  | ≤ 450 (typ) | µW | schematic, core extracted | `typ` typ |
 | Active power, both supplies, converting | slow corner |  |  | 209 | not judged at slow | µW | schematic, core extracted | `signoff sim signoff/mocshuntsar.toml typ --corner slow` at commit 38fa05b with the Yosys cells (VDDA 68.6 uA at 3.0 V and -40 C) |
 | Active power, both supplies, converting | fast corner |  |  | 634 | not judged at fast | µW | schematic, core extracted | `signoff sim signoff/mocshuntsar.toml typ --corner fast` at commit 38fa05b with the Yosys cells (VDDA 174.3 uA at 3.6 V and 85 C) |
-| Power-down current, both supplies | fast corner at 85 °C, PD = 1, CLK stopped |  |  | 1.78 | ≤ 2 (fast) | µA | schematic, core extracted | `pd` fast |
+| Power-down current, both supplies | fast corner at 85 °C, PD = 1, worst clock state below |  |  | 1.50 | ≤ 2 (fast) | µA | schematic, core extracted | `pd` fast |
+| Power-down current, both supplies | fast corner at 85 °C, PD = 1, CLK stopped high |  |  | 1.36 | ≤ 2 (fast) | µA | schematic, core extracted | `pd` fast |
+| Power-down current, both supplies | fast corner at 85 °C, PD = 1, CLK stopped low |  |  | 1.37 | ≤ 2 (fast) | µA | schematic, core extracted | `pd` fast |
+| Power-down current, both supplies | fast corner at 85 °C, PD = 1, CLK running at 1 MHz |  |  | 1.50 | ≤ 2 (fast) | µA | schematic, core extracted | `pd` fast |
 | VDDA current with VDDD at 0 V | corners, worst of −40, 27 and 85 °C | 0.000242 | 0.000440 | 0.00151 | ≤ 2 | µA | schematic, core extracted | `pd_vddd` typ, slow, fast |
 | Highest npn13G2 collector voltage | corners at VDDA = 3.6 V | 0.739 | 0.876 | 1.01 | ≤ 1.5 | V | schematic, core extracted | `collector` typ, slow, fast |
 | Model gain drift less transistor gain drift | corners | 0.0135 | 0.0273 | 0.0854 | ≤ 0.3 | pp | model | `model` typ, slow, fast |
-| SNDR | 27 °C |  | 54.4 |  | ≥ 54 (typ), stretch | dB | model | `model` typ |
+| SNDR | 27 °C |  | 54.3 |  | ≥ 54 (typ), stretch | dB | model | `model` typ |
 | INL | typ corner |  | 0.296 |  | ≤ 1 (typ), stretch | LSB | model | `model` typ |
+| INL from the DAC's capacitor mismatch alone, noise off | mismatch samples | 0.0438 |  | 0.167 | ≤ 1 (typ) | LSB | model | `model_mismatch` samples 1–10 |
 
 The From column says whether a figure comes from the model, the schematic or an extracted layout.
 Every bench that holds the reference core (ptat_core) simulates it from its layout extraction and
@@ -102,8 +107,13 @@ CORNER`.
 Note the following about the figures:
 
 - The noise is an estimate from .noise of the preamplifier and latch plus the DAC's kT/C, because
-  ngspice has no periodic noise analysis. It leaves out the reference buffers, which add about
-  65 µV at full scale.
+  ngspice has no periodic noise analysis. Each decision compares the held input with the fraction
+  |code − 512|/512 of VREF, so the reference's noise adds in proportion to the current. The row at
+  +4 A adds .noise of the reference chain as placed (core, buffers on C_dec, the DAC at the +4 A
+  code, the preamplifier's input pole), and the plot below gives the noise against the current.
+- Three rows are not met in this run and stand on signoff/pending: the noise at +4 A at the fast
+  corner, and, with the core at the buffers' input, the reference buffers' phase margin at fast and
+  their settling after a kick at slow (see the README's results).
 - The offset bench finds the threshold by a search that ends in a 20 µV bracket. At the corners the
   offset before trim (10 µV) means that the threshold lies within 10 µV of zero, and the offset after
   trim is that bracket carried through. These figures are bounds, not measurements.
@@ -150,6 +160,12 @@ mode (bench `offset`, typ, slow and fast corners and the ten mismatch samples, d
 Input-referred noise estimate at 85 °C and its parts (bench `noise`, typ, slow and fast corners,
 doc/plots/noise.tcl).
 
+![Noise against current](img/noise_current.png)
+
+Input-referred noise at 85 °C against the shunt current: the estimate at zero input and the reference
+chain's noise scaled by |code − 512|/512 (bench `noise`, typ, slow and fast corners,
+doc/plots/noise_current.tcl).
+
 ![Wake-up](img/wake.png)
 
 DOUT after the PD release with +4 A, both supply orders (bench `wake`, typ, slow and fast corners,
@@ -164,12 +180,13 @@ The drawn reference core: nine npn13G2 in a 3 × 3 common centroid with the unit
 ![Model spectrum](img/model_spectrum.png)
 
 The model's output spectrum at 27 °C, typical corner: a −1 dBFS coherent tone of 65536 conversions
-with the noise on (`make model-sndr`, doc/plots/spectrum.tcl). That run read SNDR 54.38 dB,
+with the noise on (`make model-sndr` at commit 13dd83c, before the model took the reference chain's
+noise, doc/plots/spectrum.tcl). That run read SNDR 54.38 dB,
 SFDR 89.1 dB and ENOB 8.91 bits. The noise floor is the sampled kT/C, the comparator and the
 reference buffers' noise; the DAC's weights come from the drawn capacitor sizes, with no mismatch.
 
 ![Model DNL and INL](img/model_inl.png)
 
 The model's DNL and INL at 27 °C, typical corner, from a ramp of 256 conversions a code with the
-noise on (`make model-sndr`, doc/plots/inl.tcl). That run read INL 0.25 LSB and DNL 0.14 LSB, with
+noise on (`make model-sndr` at commit 13dd83c, doc/plots/inl.tcl). That run read INL 0.25 LSB and DNL 0.14 LSB, with
 no missing code.
