@@ -54,14 +54,21 @@ specification not built yet.
 ## Results
 
 Every figure in this section is from the whole `signoff run` of `.ci/run` on a clean clone of this
-project (commit d99b2cd) on 2026-12-21, on this project's 8-core machine (@WALL@ minutes wall, about
-@CPU@ CPU-minutes; for its first 10 minutes one model bench of another tree ran beside it), unless a
+project (commit d99b2cd) on 2026-12-21, on this project's 8-core machine (116 minutes wall, 687
+CPU-minutes as .ci/run printed them; a model bench of another tree ran beside it for its first 13
+minutes, and a fault check for its last 5), unless a
 row names another run. Every block is transistors from its xschem schematic except **ptat_core, which
 is its Magic extraction** (C only; signoff labels rows "on the schematic", since the other blocks are
 schematics). "Row" is the locked row or the project's own, and met or missed is against its limit.
 Corners: typ (tt, 1.2/3.3 V, 27 C), slow (ss, 1.08/3.0 V, -40 C, wcs passives and HBT), fast (ff,
 1.32/3.6 V, 85 C, bcs). The samples are the 10 fixed-seed mismatch samples at typ; each change of the
-netlist draws them anew. The verdict of that run is **SIGNOFF OPEN** (spec 61 of 64 items passed; the three that failed, refbuf_stability, refbuf_kick and noise_full_current, are on signoff/pending with their attempts). @FAULTS@
+netlist draws them anew. The verdict of that run is **SIGNOFF OPEN** (spec 61 of 64 items passed; the three that failed, refbuf_stability, refbuf_kick and noise_full_current, are on signoff/pending with their attempts). The planted faults `dead_startup` (fails `bias_startup`), `dout_lsb_polarity` (fails
+`logic_bench`) and `cdac_bit7_size` (fails `model_missing_codes`, 380 missing codes) were all caught, and
+signoff/ptat_core.toml, with its fault `emitter_off_en` caught by LVS, read SIGNOFF PASS. No run stopped.
+After that run `cdac_bit7_size` was aimed at `model_mismatch_missing` instead, for CI's time (its
+model run was the last 22 minutes of the run): with the patch applied to a copy, `signoff sim
+signoff/mocshuntsar.toml model_mismatch --corner typ` read 381-382 missing codes in every sample, in
+1.9 minutes; the whole fault check has not run with that aim.
 
 | Row (limit) | Figure | typ | slow | fast | 10 samples |
 |---|---|---|---|---|---|
@@ -106,7 +113,7 @@ More from the same run: alpha_diff 0.958 / 0.967 / 0.946 and VREF
 0.5 LSB of its settled value 2.49 / 3.68 / 1.81 us after the release; pd at fast: VDDA
 NA uA of the worst state, the logic 1420 nA of it, CLK's swing at the pin 1.32 V; the noise
 bench's reference at 85 C, VREFP - VREFN through the preamp's pole, 66.4 / 64.6 / 68.3 uV, and
-the +4 A code there 893.3 / 890.0 / 897.9. @FAULTLINE@
+the +4 A code there 893.3 / 890.0 / 897.9.
 
 The model's parameters at typ, from the same run (printed by the bench `model` with the run of each):
 VREF 41.675 / 53.724 / 64.153 mV at -40 / 27 / 85 C, C_side 6.983 pF,
