@@ -187,11 +187,11 @@ when the P top plate is above the N top plate, so a trial bit is kept when CMP i
 | Rising edges into cycles 2 to 11 | The previous decision is taken and the next trial is applied |
 
 PD resets the logic at once, and a two-flop synchroniser releases it on the second rising edge after
-PD falls. The first conversion starts WAKE_CYCLES (5) clocks later, so the first DRDY comes 19 clocks
-after that edge and carries a real code. An illegal cycle count returns to cycle 11 without a DRDY.
-While the reset is held, a clock gate stops CLK to every flop but the synchroniser's two. The gate
-opens for the first edge after the release edge, which is the first edge the logic would count
-without it, so none of these timings moves.
+PD falls. The first conversion starts WAKE_CYCLES (5) clocks later, so the first DRDY comes on the
+19th rising edge after PD falls (17 after the release edge) and carries a real code. An illegal cycle
+count returns to cycle 11 without a DRDY. While the reset is held, a clock gate stops CLK to every
+flop but the synchroniser's two. The gate opens for the first edge after the release edge, which is
+the first edge the logic would count without it, so none of these timings moves.
 
 ## Benches
 
